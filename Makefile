@@ -1,0 +1,40 @@
+XSCHEMRC := xschem/xschemrc
+XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+CELLS    := gidl_unit gidl_source clamp_ota mirror startup ring_stage ring schmitt_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists unit osc test tcltest signoff clean
+
+all: netlists
+
+netlists: $(NETLISTS) build/generated/gidl_source.sch
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) --netlist_filename $(@F) $<
+	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
+
+build/generated/gidl_source.sch: scripts/gidl_source.tcl
+	@mkdir -p $(@D)
+	tclsh $< > $@
+
+unit:
+	$(MAKE) -C benches/unit
+
+osc: netlists
+	signoff sim signoff/badgiro.toml osc --corner tt
+
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: netlists
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: tcltest signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,58 @@
+* Badgiro oscillator at one trim code
+
+.param code=32
+.param tstop=0.8
+.param vsupply={vdd}
+.param dip=100
+.param settle=0
+
+.include benches/fixture.sp
+.tran 2u {tstop} 0 200u
+
+* Measurement start, carried into .control as a node voltage
+vsettle settle 0 {settle}
+
+.control
+set num_threads=1
+save v(out) v(vdd) v(settle) i(vsup) i(vload)
+run
+
+* EDGES AFTER THE SECOND PERIOD
+meas tran vsupply find v(vdd) at=2m
+let half = 0.5*vsupply
+let low = 0.1*vsupply
+let high = 0.9*vsupply
+meas tran settle find v(settle) at=2m
+meas tran rise3 when v(out)=$&half rise=3 td=$&settle
+meas tran rise4 when v(out)=$&half rise=4 td=$&settle
+meas tran fall3 when v(out)=$&half fall=1 td=$&rise3
+meas tran rise_low when v(out)=$&low rise=3 td=$&settle
+meas tran rise_high when v(out)=$&high rise=3 td=$&settle
+meas tran fall_high when v(out)=$&high fall=1 td=$&rise3
+meas tran fall_low when v(out)=$&low fall=1 td=$&rise3
+
+* FIGURES
+meas tran vmax max v(out) from=$&rise3 to=$&rise4
+meas tran vmin min v(out) from=$&rise3 to=$&rise4
+meas tran qdut integ i(vsup) from=$&rise3 to=$&rise4
+meas tran qload integ i(vload) from=$&rise3 to=$&rise4
+let period = rise4 - rise3
+let freq_hz = 1/period
+let duty_pct = 100*(fall3 - rise3)/period
+let swing_pct = 100*(vmax - vmin)/vsupply
+let power_nw = -1e9*vsupply*(qdut + qload)/period
+let edge_rise = rise_high - rise_low
+let edge_fall = fall_low - fall_high
+let edge_us = 1e6*edge_rise
+if edge_fall > edge_rise
+  let edge_us = 1e6*edge_fall
+end
+let load_na = -1e9*qload/period
+echo "freq_hz = $&freq_hz"
+echo "duty_pct = $&duty_pct"
+echo "swing_pct = $&swing_pct"
+echo "power_nw = $&power_nw"
+echo "edge_us = $&edge_us"
+echo "load_na = $&load_na"
+.endc
+.end

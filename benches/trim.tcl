@@ -1,0 +1,44 @@
+# Trim search on the transistors, then the chosen code over temperature.
+
+set root [pwd]
+source [file join $root scripts trim.tcl]
+source [file join $root scripts oscrun.tcl]
+
+set target 10.0
+set temperatures {0 27 45 70}
+
+proc frequency {overrides code} {
+    set figures [oscrun::run "code$code" [dict merge $overrides [list code $code]]]
+    return [dict get $figures freq_hz]
+}
+
+if {[catch {
+    # SEARCH AT 27 C AND 1.8 V
+    lassign [trim::bisect [list frequency {tstop 1.2}] $target] code sweep
+    set trimmed [dict get $sweep $code]
+    foreach measured [lsort -integer [dict keys $sweep]] {
+        puts "code $measured: [dict get $sweep $measured] Hz"
+    }
+
+    # DRIFT OF THE CHOSEN CODE
+    set runs {}
+    foreach temperature $temperatures {
+        if {$temperature != $::env(SIGNOFF_TEMP)} {
+            lappend runs "code${code}_${temperature}C" [list tstop 1.2 temp $temperature code $code]
+        }
+    }
+    set drift 0.0
+    foreach {name overrides} $runs figures [oscrun::run_all $runs] {
+        set freq [dict get $figures freq_hz]
+        puts "code $code at [dict get $overrides temp] C: $freq Hz"
+        set drift [expr {max($drift, abs($freq / $trimmed - 1.0))}]
+    }
+} message]} {
+    puts stderr "trim search failed: $message"
+    exit 1
+}
+
+puts "code = $code"
+puts "freq_hz = $trimmed"
+puts "error_pct = [expr {100.0 * abs($trimmed / $target - 1.0)}]"
+puts "drift_pct = [expr {100.0 * $drift}]"

@@ -1,0 +1,77 @@
+# Badgiro
+
+Badgiro is an always-on 10 Hz wake timer for SKY130. It draws a few nanowatts
+from the core supply and gives a full-rail tick to one sky130_fd_sc_hd input,
+so the wake-up logic of a duty-cycled radio can run from it while everything
+else sleeps.
+
+The frequency is set by a gate-induced drain leakage (GIDL) current. An array
+of thin-oxide pfet units has its gates and n-well on a clamped node `vg` and
+its sources and drains at ground, so band-to-band tunnelling at the gate-drain
+overlap draws a picoampere current from `vg`. A subthreshold OTA holds `vg` at
+the reference `vref` (1.45 V) through a low-threshold pass device, and a
+matched copy of that device mirrors the array current into the NMOS and PMOS
+bias lines `nb` and `pb`. These starve a nine-stage ring oscillator, whose
+period is nine times the load charge over the starve current. A current-starved
+Schmitt trigger and a limited middle inverter turn the slow ring node into a
+clean edge without crowbar current.
+
+Tunnelling current hardly depends on temperature, which is why it replaces the
+usual subthreshold bias here. It does depend strongly on the oxide thickness,
+so the frequency moves with process, and six static trim pins switch 32 to 95
+units into the array to bring each part to 10 Hz.
+
+```
+ vref ─► clamp_ota ─► gate ─► mirror (pass ═ copy) ─► nb, pb ─► ring (9 stages) ─► schmitt_buffer ─► out
+             ▲                  │ drain = vg                      ▲ kick, kick_b        ▲ nb, pb
+             └──── vg ◄─────────┴──► gidl_source (32 + 1+2+4+8+16+32 units) ◄── trim0..trim5
+ startup: pulls gate down weakly and holds the ring in a fixed pattern until vg is up
+```
+
+## Pins
+
+| pin | direction | function |
+| --- | --- | --- |
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| vref | input | clamp reference, 1.45 V from a bench source (an on-chip reference is later work) |
+| trim0..trim5 | input | static trim code, trim5 the most significant bit; high switches a group of units in |
+| out | output | wake tick, full rail, for one sky130_fd_sc_hd input |
+
+There is one mode. The timer starts by itself from the supply ramp and runs
+for as long as the supply is up.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools and set-up
+
+The project needs `signoff`, the sign-off command installed on the project's
+machines, and the tools that it drives: xschem, ngspice 45, tclsh and the
+sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of
+`signoff/badgiro.limits.toml`. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed, with its reason, in `signoff/pending`, which the tests print.
+
+Two commands on a fresh machine:
+
+```
+make osc        # netlists, then the osc bench at typical: frequency and power at code 32
+bash .ci/run    # installs what it uses, then `make test`: trim search tests, signoff run, pending list
+```
+
+`make test` is the test command. `make unit` runs the unit characterisation
+(`doc/unit.rst`).
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| xschem/ | leaf schematics and symbols; `gidl_source.sch` is written by `scripts/gidl_source.tcl` |
+| spice/ | hand-written top level |
+| benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
+| scripts/ | trim search, oscillator runner, array generator |
+| signoff/ | configuration, the locked limits, the pending list |
+| tests/ | trim search tests, their cases, planted faults |
+| doc/ | unit characterisation, design review, design notes |
