@@ -7,9 +7,9 @@ source [file join [pwd] scripts oscrun.tcl]
 set dips {0.40 0.43 0.46}
 
 if {[catch {
-    set runs [list reference {tstop 0.8}]
+    set runs [list reference {}]
     foreach dip $dips {
-        lappend runs "dip$dip" [list dip $dip settle [expr {$dip + 0.005}] tstop [expr {$dip + 0.8}]]
+        lappend runs "dip$dip" [list dip $dip settle [expr {$dip + 0.005}]]
     }
     set results [oscrun::run_all $runs]
     set reference [dict get [lindex $results 0] freq_hz]

@@ -1,13 +1,17 @@
 * Badgiro oscillator at one trim code
 
 .param code=32
-.param tstop=0.8
+.param tstop=2
 .param vsupply={vdd}
 .param dip=100
 .param settle=0
 
 .include benches/fixture.sp
 .tran 2u {tstop} 0 200u
+
+* The run stops at the fourth rising edge, so tstop is only an upper bound.
+.option autostop
+.meas tran stop_edge when v(out)={vsupply/2} rise=4 td={settle}
 
 * Measurement start, carried into .control as a node voltage
 vsettle settle 0 {settle}

@@ -1,7 +1,7 @@
 * Badgiro start-up from the supply ramp at codes 0 and 63
 
 .param code=0
-.param tstop=0.5
+.param tstop=0.35
 .param vsupply={vdd}
 .param dip=100
 

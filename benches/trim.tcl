@@ -14,7 +14,7 @@ proc frequency {overrides code} {
 
 if {[catch {
     # SEARCH AT 27 C AND 1.8 V
-    lassign [trim::bisect [list frequency {tstop 1.2}] $target] code sweep
+    lassign [trim::bisect [list frequency {}] $target] code sweep
     set trimmed [dict get $sweep $code]
     foreach measured [lsort -integer [dict keys $sweep]] {
         puts "code $measured: [dict get $sweep $measured] Hz"
@@ -24,7 +24,7 @@ if {[catch {
     set runs {}
     foreach temperature $temperatures {
         if {$temperature != $::env(SIGNOFF_TEMP)} {
-            lappend runs "code${code}_${temperature}C" [list tstop 1.2 temp $temperature code $code]
+            lappend runs "code${code}_${temperature}C" [list temp $temperature code $code]
         }
     }
     set drift 0.0

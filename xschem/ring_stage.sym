@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -70 60 -70 {}
+L 4 -60 70 60 70 {}
+L 4 -60 -70 -60 70 {}
+L 4 60 -70 60 70 {}
+B 5 -82.5 -52.5 -77.5 -47.5 {name=vdd dir=inout}
+L 4 -80 -50 -60 -50 {}
+T {vdd} -55 -56 0 0 0.2 0.2 {}
+B 5 -82.5 -32.5 -77.5 -27.5 {name=vss dir=inout}
+L 4 -80 -30 -60 -30 {}
+T {vss} -55 -36 0 0 0.2 0.2 {}
+B 5 -82.5 -12.5 -77.5 -7.5 {name=in dir=inout}
+L 4 -80 -10 -60 -10 {}
+T {in} -55 -16 0 0 0.2 0.2 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=out dir=inout}
+L 4 -80 10 -60 10 {}
+T {out} -55 4 0 0 0.2 0.2 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=nb dir=inout}
+L 4 -80 30 -60 30 {}
+T {nb} -55 24 0 0 0.2 0.2 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=pb dir=inout}
+L 4 -80 50 -60 50 {}
+T {pb} -55 44 0 0 0.2 0.2 {}
+T {@symname} -55 -95 0 0 0.3 0.3 {}
+T {@name} -55 75 0 0 0.2 0.2 {}
