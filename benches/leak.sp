@@ -1,7 +1,6 @@
 * Ring stage starve current over idle leakage at code 0
 
 .param istarve=36p
-.option gmin=1e-15 abstol=1e-16
 
 * SUPPLY
 vsup sup 0 pwl(0 0 1m {vdd})
@@ -40,7 +39,8 @@ set num_threads=1
 save i(vleak_high) i(vleak_low) i(vstarve_n) i(vstarve_p)
 tran 100u 300m 0 1m
 
-* AVERAGES AFTER THE BIAS SETTLES
+* AVERAGES
+* At 36 pA the pb diode takes tens of milliseconds to pull its gates down, so the window starts late.
 meas tran leak_high avg i(vleak_high) from=250m to=300m
 meas tran leak_low avg i(vleak_low) from=250m to=300m
 meas tran starve_n avg i(vstarve_n) from=250m to=300m

@@ -1,6 +1,5 @@
 * Badgiro clamp loop stability and headroom
 
-.option gmin=1e-15 abstol=1e-16
 .param code=0
 
 * SUPPLY AND REFERENCE

@@ -1,6 +1,5 @@
 * Badgiro clamp recovery from supply steps
 
-.option gmin=1e-15 abstol=1e-16
 .param code=0
 .param vfar={vdd < 1.8 ? 1.98 : 1.62}
 

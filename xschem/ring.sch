@@ -78,10 +78,10 @@ C {devices/lab_pin.sym} 720 190 0 0 {name=l54 sig_type=std_logic lab=pb}
 T {nine stages starved by nb and pb, sized for 89 pA at code 32 (11.2 Hz at tt)} -400 380 0 0 0.3 0.3 {}
 T {tap is a plain wire from the output of x1 to schmitt_buffer,
 about 50 um of metal 1 and 2, so about 5 fF} -400 430 0 0 0.3 0.3 {}
-T {KICK} 1400 -560 0 0 0.4 0.4 {}
+T {KICK} 1400 -480 0 0 0.4 0.4 {}
 T {kick pulls even nodes low and kick_b pulls odd nodes high,
-so x1 alone sees a conflict and leaves one edge on release} 1400 -520 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -420 0 0 {name=MK0
+so x1 alone sees a conflict and leaves one edge on release} 1400 -430 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -280 0 0 {name=MK0
 W=0.5
 L=12
 nf=1
@@ -95,13 +95,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -420 0 0 {name=l55 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1420 -450 0 1 {name=l56 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 1420 -390 0 1 {name=l57 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 -420 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 -280 0 0 {name=l55 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1420 -310 0 1 {name=l56 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 1420 -250 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 -280 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {L=12 so the released pull-down leaks 0.3 pA at ff, 70 C
-and still sinks about 1 uA while kick is high} 1520 -445 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -280 0 0 {name=MK1
+and still sinks about 5 uA while kick is high} 1520 -305 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -140 0 0 {name=MK1
 W=0.5
 L=3
 nf=1
@@ -115,13 +115,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -280 0 0 {name=l59 sig_type=std_logic lab=kick_b}
-C {devices/lab_pin.sym} 1420 -310 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 -250 0 1 {name=l61 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 1420 -280 0 1 {name=l62 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 -140 0 0 {name=l59 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 1420 -170 0 1 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 -110 0 1 {name=l61 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1420 -140 0 1 {name=l62 sig_type=std_logic lab=vdd}
 T {L=3 is the low-GIDL pfet bin, 0.18 pA at ff, 70 C
-when released, several uA while kick_b is low} 1520 -305 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -140 0 0 {name=MK2
+when released, about 4 uA while kick_b is low} 1520 -165 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MK2
 W=0.5
 L=12
 nf=1
@@ -135,11 +135,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 -140 0 0 {name=l63 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1420 -170 0 1 {name=l64 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 1420 -110 0 1 {name=l65 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 -140 0 1 {name=l66 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MK3
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l63 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1420 -30 0 1 {name=l64 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 1420 30 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 0 0 1 {name=l66 sig_type=std_logic lab=vss}
+T {same size as MK0} 1520 -25 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 140 0 0 {name=MK3
 W=0.5
 L=3
 nf=1
@@ -153,11 +154,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l67 sig_type=std_logic lab=kick_b}
-C {devices/lab_pin.sym} 1420 -30 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 30 0 1 {name=l69 sig_type=std_logic lab=n3}
-C {devices/lab_pin.sym} 1420 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 140 0 0 {name=MK4
+C {devices/lab_pin.sym} 1380 140 0 0 {name=l67 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 1420 110 0 1 {name=l68 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l69 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1420 140 0 1 {name=l70 sig_type=std_logic lab=vdd}
+T {same size as MK1} 1520 115 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 280 0 0 {name=MK4
 W=0.5
 L=12
 nf=1
@@ -171,11 +173,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 140 0 0 {name=l71 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1420 110 0 1 {name=l72 sig_type=std_logic lab=n4}
-C {devices/lab_pin.sym} 1420 170 0 1 {name=l73 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 140 0 1 {name=l74 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 280 0 0 {name=MK5
+C {devices/lab_pin.sym} 1380 280 0 0 {name=l71 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l72 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 1420 310 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 280 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {same size as MK0} 1520 255 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 420 0 0 {name=MK5
 W=0.5
 L=3
 nf=1
@@ -189,11 +192,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 280 0 0 {name=l75 sig_type=std_logic lab=kick_b}
-C {devices/lab_pin.sym} 1420 250 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 310 0 1 {name=l77 sig_type=std_logic lab=n5}
-C {devices/lab_pin.sym} 1420 280 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 420 0 0 {name=MK6
+C {devices/lab_pin.sym} 1380 420 0 0 {name=l75 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 1420 390 0 1 {name=l76 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 450 0 1 {name=l77 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 1420 420 0 1 {name=l78 sig_type=std_logic lab=vdd}
+T {same size as MK1} 1520 395 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 560 0 0 {name=MK6
 W=0.5
 L=12
 nf=1
@@ -207,11 +211,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 420 0 0 {name=l79 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1420 390 0 1 {name=l80 sig_type=std_logic lab=n6}
-C {devices/lab_pin.sym} 1420 450 0 1 {name=l81 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 420 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 560 0 0 {name=MK7
+C {devices/lab_pin.sym} 1380 560 0 0 {name=l79 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1420 530 0 1 {name=l80 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 1420 590 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 560 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {same size as MK0} 1520 535 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=MK7
 W=0.5
 L=3
 nf=1
@@ -225,11 +230,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 560 0 0 {name=l83 sig_type=std_logic lab=kick_b}
-C {devices/lab_pin.sym} 1420 530 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1420 590 0 1 {name=l85 sig_type=std_logic lab=n7}
-C {devices/lab_pin.sym} 1420 560 0 1 {name=l86 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 700 0 0 {name=MK8
+C {devices/lab_pin.sym} 1380 700 0 0 {name=l83 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l84 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l85 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 1420 700 0 1 {name=l86 sig_type=std_logic lab=vdd}
+T {same size as MK1} 1520 675 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 840 0 0 {name=MK8
 W=0.5
 L=12
 nf=1
@@ -243,7 +249,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1380 700 0 0 {name=l87 sig_type=std_logic lab=kick}
-C {devices/lab_pin.sym} 1420 670 0 1 {name=l88 sig_type=std_logic lab=n8}
-C {devices/lab_pin.sym} 1420 730 0 1 {name=l89 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1420 700 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1380 840 0 0 {name=l87 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1420 810 0 1 {name=l88 sig_type=std_logic lab=n8}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=l89 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 840 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {same size as MK0} 1520 815 0 0 0.3 0.3 {}

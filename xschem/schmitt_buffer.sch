@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} -20 -380 0 0 {name=l1 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 -410 0 1 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l3 sig_type=std_logic lab=iu}
 C {devices/lab_pin.sym} 20 -380 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {two starve copies against one in the keeper
-so the input stage always overrides it, 2 x 89 pA at code 32} 120 -405 0 0 0.3 0.3 {}
+T {two pb copies against one in the keeper, so the input
+stage always overrides it, 2 x 89 pA at code 32} 120 -405 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -280 0 0 {name=MIP2
 W=4
 L=12
@@ -50,6 +50,7 @@ C {devices/lab_pin.sym} -20 -280 0 0 {name=l5 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 -310 0 1 {name=l6 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 -250 0 1 {name=l7 sig_type=std_logic lab=iu}
 C {devices/lab_pin.sym} 20 -280 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {second pb copy of the pair} 120 -305 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -180 0 0 {name=MIPW
 W=0.5
 L=0.5
@@ -69,7 +70,7 @@ C {devices/lab_pin.sym} 20 -210 0 1 {name=l10 sig_type=std_logic lab=iu}
 C {devices/lab_pin.sym} 20 -150 0 1 {name=l11 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {short switches keep their channel charge off node a,
-so a slews fast, and load the tap with under 5 fF} 120 -205 0 0 0.3 0.3 {}
+so a slews fast, and load the tap with about 5 fF} 120 -205 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=MINW
 W=0.5
 L=0.5
@@ -88,6 +89,7 @@ C {devices/lab_pin.sym} -20 -80 0 0 {name=l13 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 20 -110 0 1 {name=l14 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l15 sig_type=std_logic lab=id}
 C {devices/lab_pin.sym} 20 -80 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {L=0.5 for the same reason as MIPW} 120 -105 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MIN1
 W=4
 L=12
@@ -106,6 +108,8 @@ C {devices/lab_pin.sym} -20 20 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l18 sig_type=std_logic lab=id}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {two nb copies against one in the keeper,
+2 x 89 pA at code 32} 120 -5 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=MIN2
 W=4
 L=12
@@ -124,6 +128,7 @@ C {devices/lab_pin.sym} -20 120 0 0 {name=l21 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l22 sig_type=std_logic lab=id}
 C {devices/lab_pin.sym} 20 150 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {second nb copy of the pair} 120 95 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 260 0 0 {name=MKP
 W=4
 L=12
@@ -142,7 +147,7 @@ C {devices/lab_pin.sym} -20 260 0 0 {name=l25 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=ku}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {keeper from b back onto a, one starve copy (89 pA)
+T {keeper from b back onto a, one pb copy (89 pA at code 32),
 holds a against mismatch between the input-stage halves} 120 235 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 360 0 0 {name=MKPW
 W=0.5
@@ -162,6 +167,7 @@ C {devices/lab_pin.sym} -20 360 0 0 {name=l29 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l30 sig_type=std_logic lab=ku}
 C {devices/lab_pin.sym} 20 390 0 1 {name=l31 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 360 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {L=0.5 so the keeper adds little load on b} 120 335 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MKNW
 W=0.5
 L=0.5
@@ -180,6 +186,7 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l33 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l34 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l35 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {L=0.5 so the keeper adds little load on b} 120 435 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=MKN
 W=4
 L=12
@@ -198,6 +205,7 @@ C {devices/lab_pin.sym} -20 560 0 0 {name=l37 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 20 530 0 1 {name=l38 sig_type=std_logic lab=kd}
 C {devices/lab_pin.sym} 20 590 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 560 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {one nb copy, half of the input stage} 120 535 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -380 0 0 {name=MSP
 W=12
 L=1.5
@@ -216,8 +224,8 @@ C {devices/lab_pin.sym} 880 -380 0 0 {name=l41 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 920 -410 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l43 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 920 -380 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {about 3 nA at code 32 so b slews near 0.3 V/us
-while a crosses in tens of microseconds} 1020 -405 0 0 0.3 0.3 {}
+T {2.1 nA limiter at code 32, enough to turn b in a few
+microseconds while a moves at tens of mV/us} 1020 -405 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -280 0 0 {name=MSPW
 W=0.5
 L=0.5
@@ -236,6 +244,7 @@ C {devices/lab_pin.sym} 880 -280 0 0 {name=l45 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 920 -310 0 1 {name=l46 sig_type=std_logic lab=su}
 C {devices/lab_pin.sym} 920 -250 0 1 {name=l47 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 920 -280 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {L=0.5 keeps the load and the kickback on a small} 1020 -305 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MSNW
 W=0.5
 L=0.5
@@ -254,6 +263,7 @@ C {devices/lab_pin.sym} 880 -180 0 0 {name=l49 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 920 -210 0 1 {name=l50 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l51 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 920 -180 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {L=0.5 keeps the load and the kickback on a small} 1020 -205 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MSN
 W=32
 L=1.5
@@ -272,6 +282,8 @@ C {devices/lab_pin.sym} 880 -80 0 0 {name=l53 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 920 -110 0 1 {name=l54 sig_type=std_logic lab=sd}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -80 0 1 {name=l56 sig_type=std_logic lab=vss}
+T {2.9 nA limiter at code 32, the nfet current per width
+hardly rises below L=1.5, so width sets it} 1020 -105 0 0 0.3 0.3 {}
 T {MIDDLE INVERTER} 1800 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -380 0 0 {name=MMP
 W=32
@@ -291,8 +303,8 @@ C {devices/lab_pin.sym} 1780 -380 0 0 {name=l57 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1820 -410 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 -350 0 1 {name=l59 sig_type=std_logic lab=mu}
 C {devices/lab_pin.sym} 1820 -380 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {wide L=1.5 limiters, about 7 nA at code 32, so the
-crowbar while b crosses is a few femtocoulombs} 1920 -405 0 0 0.3 0.3 {}
+T {5.2 nA limiter at code 32, so the crowbar while b
+crosses stays at a few femtocoulombs per edge} 1920 -405 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=MMPW
 W=0.5
 L=0.5
@@ -311,6 +323,7 @@ C {devices/lab_pin.sym} 1780 -280 0 0 {name=l61 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1820 -310 0 1 {name=l62 sig_type=std_logic lab=mu}
 C {devices/lab_pin.sym} 1820 -250 0 1 {name=l63 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1820 -280 0 1 {name=l64 sig_type=std_logic lab=vdd}
+T {L=0.5 keeps the load on b small} 1920 -305 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -180 0 0 {name=MMNW
 W=0.5
 L=0.5
@@ -329,6 +342,7 @@ C {devices/lab_pin.sym} 1780 -180 0 0 {name=l65 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1820 -210 0 1 {name=l66 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1820 -150 0 1 {name=l67 sig_type=std_logic lab=md}
 C {devices/lab_pin.sym} 1820 -180 0 1 {name=l68 sig_type=std_logic lab=vss}
+T {L=0.5 keeps the load on b small} 1920 -205 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -80 0 0 {name=MMN
 W=80
 L=1.5
@@ -347,6 +361,7 @@ C {devices/lab_pin.sym} 1780 -80 0 0 {name=l69 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1820 -110 0 1 {name=l70 sig_type=std_logic lab=md}
 C {devices/lab_pin.sym} 1820 -50 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 -80 0 1 {name=l72 sig_type=std_logic lab=vss}
+T {7.3 nA limiter at code 32, wide for the same reason as MSN} 1920 -105 0 0 0.3 0.3 {}
 T {OUTPUT INVERTER} 1800 80 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 180 0 0 {name=MFP
 W=0.5
@@ -366,8 +381,8 @@ C {devices/lab_pin.sym} 1780 180 0 0 {name=l73 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1820 150 0 1 {name=l74 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1820 210 0 1 {name=l75 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1820 180 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {L=1 halves the crowbar peak, c crosses in about 0.2 us
-and one sky130_fd_sc_hd input is all it drives} 1920 155 0 0 0.3 0.3 {}
+T {L=1 trims the crowbar while c crosses, and out still switches
+in under 0.3 us into one sky130_fd_sc_hd input at every corner} 1920 155 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 280 0 0 {name=MFN
 W=0.5
 L=1
@@ -386,3 +401,4 @@ C {devices/lab_pin.sym} 1780 280 0 0 {name=l77 sig_type=std_logic lab=c}
 C {devices/lab_pin.sym} 1820 250 0 1 {name=l78 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1820 310 0 1 {name=l79 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 280 0 1 {name=l80 sig_type=std_logic lab=vss}
+T {L=1 for the same reason as MFP} 1920 255 0 0 0.3 0.3 {}
