@@ -9,7 +9,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(NETLISTS) build/generated/gidl_source.sch
+GENERATED := build/generated/gidl_source.sch build/generated/clamp_ota.sch build/generated/ring.sch
+
+netlists: $(NETLISTS) $(GENERATED)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -17,9 +19,19 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
 	$(XSCHEM) -o $(@D) --netlist_filename $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
 
+# GENERATED SCHEMATICS
+# Written again under build/ so that signoff can compare them with the committed sheets.
 build/generated/gidl_source.sch: scripts/gidl_source.tcl
 	@mkdir -p $(@D)
 	tclsh $< > $@
+
+build/generated/clamp_ota.sch: scripts/clamp_sheets.py scripts/sheet.py
+	@mkdir -p $(@D)
+	python3 scripts/clamp_sheets.py $(@D)
+
+build/generated/ring.sch: scripts/ring_sheets.py
+	@mkdir -p $(@D)
+	python3 scripts/ring_sheets.py $(@D)
 
 unit:
 	$(MAKE) -C benches/unit

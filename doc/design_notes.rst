@@ -47,3 +47,73 @@ active-width shift acting on the bin's width term, so the unit current is
 kit's pfet_01v8 is commented out, so the units show no mismatch in
 simulation. Code 32 still aims at about 11 Hz at tt, and the trim range covers
 both directions.
+
+Pass device at ff
+-----------------
+
+A single pfet_01v8_lvt W=4 L=12 pass device carried about 100 pA at zero
+gate-source voltage at ff and 70 C, so code 0 needed the gate above vdd. Pass
+and copy are six W=0.42 L=20 devices in series (W/L of 1/286), which puts the
+gate-source voltage between 0.13 and 0.57 V over codes and corners. The narrow
+stack also removed an 8 to 10% copy error that drain-side GIDL and drain
+voltage gave the wide single devices; the copy is now within 1%.
+
+OTA latch and offset
+--------------------
+
+With loads weaker than the pass device, the OTA had a second stable state with
+the gate near 0 V, because its tail (twice the copy current) exceeded what the
+loads could supply. Loads at twice the pass W/L removed it. Loads at seven
+times left only 2.6 Ut across the diode side and a 2.7 mV error on ``vg`` at
+ff, and twice also cut that error below 0.4 mV.
+
+Startup static current and trip
+-------------------------------
+
+Short PMOS devices in the detector drew up to 8.9 pA of GIDL at ss and
+1.98 V. Long pfet_01v8_hvt devices cut the total to 3.5 pA. The detector
+tripped at only 0.52 to 0.66 V, so a diode-connected NMOS foot was added,
+which raises it to 0.78 to 1.05 V. After a fast supply return at ss the pass
+device lifts ``vg`` to about 0.81 V, right at that trip, and the kick did not
+fire. A 1.6 pF MIM capacitor from vdd to the sense node lifts the sense node
+with the supply, and the kick now fires at every corner.
+
+Supply step coupling
+--------------------
+
+A 40 um2 detector PMOS gate on ``vg`` coupled supply steps onto the clamp node
+(124 mV and 9.7 ms of recovery at ff). Shrinking it to 13 um2 gave 90 mV and
+5.6 ms, and the step bench measures 6.1 ms at worst in the last run.
+
+Output buffer edges
+-------------------
+
+The first buffer (Schmitt trigger, a 3 nA middle inverter, then the output
+inverter) gave 2 to 20 us edges, because a starved inverter's output moves
+only as fast as its input leaves the region where both halves conduct. A
+limited output stage was added to the Schmitt trigger and the limiters were
+doubled. A latch fed back from the output stalled at the output inverter's
+threshold (1 to 2.6 us edges, up to 39 pC an edge at ff) and was dropped.
+Long input switches (L=3 and 6 um) left their channel charge on the Schmitt
+node, so they are L=0.5 um. The nfet limiters are wide (W=80 um) rather than
+short, because their current per micrometre hardly changes between L=0.35 and
+1.5 um. The middle inverter runs at 5 to 7 nA, not the planned 10 nA.
+
+Ring switch leakage
+-------------------
+
+The minimum pfet switch (0.42 by 0.15 um) leaks 2 nA at ff and 70 C. The ring
+switches are W=0.5 with L=3 um for the PMOS, the length with the least GIDL
+(0.18 pA off), and L=6 um for the NMOS (0.54 pA off). The leakage ratio is 73
+at worst.
+
+Numerical glitches
+------------------
+
+In a block bench with the trapezoidal method and a 50 us maximum step, a false
+3 us pulse appeared at the buffer output on about one edge in 60. The same
+circuit at 20 ns steps or with the Gear method shows none. The osc bench
+measures after the second period and none of the signoff runs showed it (the
+30 mismatch samples spread normally), but a single such pulse would read as
+double frequency, so an unexpected high frequency should be checked against
+the ring tap.

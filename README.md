@@ -101,10 +101,10 @@ bash .ci/run    # installs what it uses, then `make test`: trim search tests, si
 
 | folder | contents |
 | --- | --- |
-| xschem/ | leaf schematics and symbols; `gidl_source.sch` is written by `scripts/gidl_source.tcl` |
+| xschem/ | leaf schematics and symbols; every sheet but the unit's is written by a script in `scripts/` |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
-| scripts/ | trim search, oscillator runner, array generator |
+| scripts/ | trim search, oscillator runner, the generators of the schematics |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | trim search tests, their cases, planted faults |
 | doc/ | unit characterisation, design review, design notes |
