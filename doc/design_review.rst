@@ -32,13 +32,13 @@ covers it and its result in the last ``signoff run``.
      - Geometry chosen by simulation: four W=0.42 L=0.2 fingers with shared
        diffusions, junction share at 70 C printed.
      - ``make unit``, trim_tempco row
-     - junction share 9.7% at tt, 12.9% at ff (over target); trim_tempco met, 13.3%
+     - junction share 9.7% at tt, 12.9% at ff (over target); trim_tempco met, 13.1%
    * - DR-3
      - VG cannot be the dominant pole of the clamp.
      - high
      - The pass gate is the dominant node, VG has no added capacitor.
      - loop bench, clamp_stability row
-     - met, 57.4 deg worst (ff_hot)
+     - met, 56.8 deg worst (ff_hot)
    * - DR-4
      - At 1.62 V a standard-threshold pass device pushes its gate below the
        OTA tail node.
@@ -53,7 +53,7 @@ covers it and its result in the last ``signoff run``.
      - Load sized from T = 9 C (2 VDD - Vtrip,n - Vtrip,p) / I with measured
        trips and current.
      - function_typical row, supply bench
-     - met, 11.22 Hz at tt; trips 0.31 V and vdd - 0.61 V
+     - met, 11.21 Hz at tt; trips 0.31 V and vdd - 0.61 V
    * - DR-6
      - An unstarved inverter behind the starved Schmitt trigger conducts for
        microseconds on every edge.
@@ -68,7 +68,7 @@ covers it and its result in the last ``signoff run``.
      - Startup holds the ring nodes in a fixed pattern until VG is up; runs
        start from the supply ramp and measure after the second period.
      - startup row at codes 0 and 63, mismatch row
-     - met, 133 ms worst; 30 of 30 samples oscillate
+     - met, 131 ms worst; 30 of 30 samples oscillate
    * - DR-8
      - The first planted faults did not fail any row.
      - medium
@@ -81,7 +81,7 @@ covers it and its result in the last ``signoff run``.
      - medium
      - At least 65 um2 per input and load device.
      - mismatch row, 30 samples at tt
-     - met, sigma/mean 0.042
+     - met, sigma/mean 0.044
    * - DR-10
      - Process moves the unit current, so code 32 cannot sit exactly on
        10 Hz at tt.
@@ -90,14 +90,14 @@ covers it and its result in the last ``signoff run``.
        rises at ss and falls at ff, the reverse of the hand estimate, and the
        kit draws no mismatch on it (its toxe mismatch term is commented out).
      - trim bench at every process corner, trim_accuracy row
-     - held: the unit current moves 0.75% at tt when gmin is cut tenfold0
+     - met, codes 25 (tt), 10 (ss) and 47 (ff), error 0.46% worst
    * - DR-11
      - The OTA slews the gate capacitor slowly, so a start-up that slams the
        gate to ground takes hundreds of milliseconds to recover.
      - medium
      - Startup pulls the gate through a weak device.
      - startup row
-     - held: the unit current moves 0.75% at tt when gmin is cut tenfold1
+     - met, 131 ms worst
    * - R-1
      - The array's n-well to substrate leakage flows from VG through the
        pass device and is absent from every netlist.
@@ -112,11 +112,11 @@ covers it and its result in the last ``signoff run``.
      - high
      - The gate capacitor returns to vdd.
      - step bench, supply_step row
-     - met, 6.1 ms worst
+     - met, 6.3 ms worst
    * - R-3
      - A restart after a brief supply dip can leave three edges in the ring.
      - high
      - While VG is low, startup forces all nine ring nodes into one
        alternating pattern.
      - dip bench, restart_low and restart_high rows
-     - met, ratios 0.997 to 1.002
+     - met, ratios 1.000 to 1.003

@@ -44,7 +44,7 @@ for as long as the supply is up.
 ## Results
 
 All figures come from ngspice on the schematics (no layout is drawn yet),
-in the `signoff run signoff/badgiro.toml` made by `make test` on 2026-12-24,
+in the `signoff run signoff/badgiro.toml` made by `bash .ci/run` in a clean clone on 2026-12-25,
 whose verdict was SIGNOFF OPEN with only model_agreement open. "Worst" is the
 worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C,
 1.98 V). Three rows of the specification ask for the extracted core, and they
@@ -52,31 +52,31 @@ are met here on the schematic only.
 
 | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- |
-| function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.22 Hz | tt | schematic |
-| function_corners, f at code 32 | 6.7 to 20 Hz | 8.08 Hz (18.24 Hz at ss_cold) | ff_hot | schematic |
-| trim_accuracy, error at the chosen code | at most 3% | 0.62% (codes 25, 10, 47) | tt | schematic, extracted asked |
-| trim_tempco, drift over 0 to 70 C | at most 25% | 13.3% | ff_hot | schematic, extracted asked |
-| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.878 | ss_cold | schematic |
+| function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.21 Hz | tt | schematic |
+| function_corners, f at code 32 | 6.7 to 20 Hz | 8.07 Hz (18.23 Hz at ss_cold) | ff_hot | schematic |
+| trim_accuracy, error at the chosen code | at most 3% | 0.46% (codes 25, 10, 47) | ff_hot | schematic, extracted asked |
+| trim_tempco, drift over 0 to 70 C | at most 25% | 13.1% | ff_hot | schematic, extracted asked |
+| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.880 | ss_cold | schematic |
 | supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.169 | ss_cold | schematic |
-| supply_stretch (stretch) | at most 10% | 16.3%, missed | tt | schematic |
-| output_swing | at least 98% | 100% | ss_cold | schematic |
-| output_duty | 40 to 60% | 50.9% | ss_cold | schematic |
+| supply_stretch (stretch) | at most 10% | 16.4%, missed | tt | schematic |
+| output_swing | at least 98% | 100% | tt | schematic |
+| output_duty | 40 to 60% | 50.9% | tt | schematic |
 | power, code 32 with the hd load | at most 20 nW | 1.13 nW | tt | schematic, extracted asked |
-| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.042 | tt | schematic |
+| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.044 | tt | schematic |
 | model_agreement | at most 5% | not built | | open in `signoff/pending` |
-| clamp_stability, phase margin | at least 45 deg | 57.4 deg | ff_hot | schematic |
-| startup, codes 0 and 63 | at most 300 ms | 133 ms | ff_hot | schematic |
+| clamp_stability, phase margin | at least 45 deg | 56.8 deg | ff_hot | schematic |
+| startup, codes 0 and 63 | at most 300 ms | 131 ms | ff_hot | schematic |
 | leakage_ratio at 70 C | at least 10 | 73 | ff_hot | schematic |
-| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 0.997 and 1.002 | ff_hot, ss_cold | schematic |
-| supply_step (own row), vg recovery | at most 100 ms | 6.1 ms | ff_hot | schematic |
+| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 1.000 and 1.003 | tt, ff_hot | schematic |
+| supply_step (own row), vg recovery | at most 100 ms | 6.3 ms | ff_hot | schematic |
 
 Both planted faults were caught. The osc bench at tt also printed an edge of
-10 us at the hd input and 0.9 pA of average current in the hd load; the edge
+160 us at the hd input and 0.9 pA of average current in the hd load; the edge
 figure is limited by the simulator's time step and is not a row.
 
 One whole-circuit run costs about 170 s of CPU for each second of simulated
-time (the osc bench at tt stops at its fourth rising edge, 0.28 s, after 48 s).
-The whole `signoff run` took about 20 minutes on 8 cores.
+time (the osc bench at tt stopped at its fourth rising edge, 0.28 s, after 48 s).
+The whole `signoff run` took about 14 minutes on 8 cores, and `.ci/run` about 16.
 
 ## Tools and set-up
 
