@@ -21,8 +21,9 @@ covers it and its result in the last ``signoff run``.
      - ngspice adds gmin (1 pS) across each junction, so every unit at
        1.45 V would carry 2.9 pA that silicon lacks, more than its GIDL.
      - high
-     - ``gmin=1e-15`` and ``abstol=1e-16`` in the configuration's spice
-       options, and in every scratch run.
+     - ``gmin=1e-15`` in the configuration's spice options. The unit bench
+       also uses ``abstol=1e-16``; the whole circuit uses ``abstol=1e-13``
+       (see the design notes).
      - ``make unit`` prints the change when gmin is cut tenfold
      - held: the unit current moves 0.75% at tt when gmin is cut tenfold
    * - DR-2
