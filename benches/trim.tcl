@@ -7,14 +7,13 @@ source [file join $root scripts oscrun.tcl]
 set target 10.0
 set temperatures {0 27 45 70}
 
-proc frequency {overrides code} {
-    set figures [oscrun::run "code$code" [dict merge $overrides [list code $code]]]
-    return [dict get $figures freq_hz]
+proc frequency {code} {
+    return [dict get [oscrun::run "code$code" [list code $code]] freq_hz]
 }
 
 if {[catch {
     # SEARCH AT 27 C AND 1.8 V
-    lassign [trim::bisect [list frequency {}] $target] code sweep
+    lassign [trim::bisect frequency $target] code sweep
     set trimmed [dict get $sweep $code]
     foreach measured [lsort -integer [dict keys $sweep]] {
         puts "code $measured: [dict get $sweep $measured] Hz"
