@@ -36,8 +36,9 @@ build/generated/ring.sch: scripts/ring_sheets.py
 unit:
 	$(MAKE) -C benches/unit
 
+# Nominal run only: the mismatch row's 30 samples stay in `make signoff`.
 osc: netlists
-	signoff sim signoff/badgiro.toml osc --corner tt
+	signoff sim signoff/badgiro.toml osc --corner tt --samples 0 -j 1
 
 tcltest:
 	tclsh tests/all.tcl
@@ -45,8 +46,10 @@ tcltest:
 signoff: netlists
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: tcltest signoff
-	@echo "signoff/pending:"; cat signoff/pending
+# The pending list is printed whatever the verdict.
+test: tcltest
+	@status=0; $(MAKE) signoff || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

@@ -7,17 +7,18 @@ source [file join $root scripts oscrun.tcl]
 set target 10.0
 set temperatures {0 27 45 70}
 
+# Each frequency is printed as it arrives, so a run cut short still shows its sweep.
 proc frequency {code} {
-    return [dict get [oscrun::run "code$code" [list code $code]] freq_hz]
+    set freq [dict get [oscrun::run "code$code" [list code $code]] freq_hz]
+    puts "code $code: $freq Hz"
+    flush stdout
+    return $freq
 }
 
 if {[catch {
     # SEARCH AT 27 C AND 1.8 V
     lassign [trim::bisect frequency $target] code sweep
     set trimmed [dict get $sweep $code]
-    foreach measured [lsort -integer [dict keys $sweep]] {
-        puts "code $measured: [dict get $sweep $measured] Hz"
-    }
 
     # DRIFT OF THE CHOSEN CODE
     set runs {}
