@@ -5,13 +5,24 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists unit osc test tcltest signoff clean
+.PHONY: all netlists layout unit osc test tcltest signoff clean
 
 all: netlists
 
 GENERATED := build/generated/gidl_source.sch build/generated/clamp_ota.sch build/generated/ring.sch
 
-netlists: $(NETLISTS) $(GENERATED)
+netlists: $(NETLISTS) $(GENERATED) layout
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/mirror.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "$@: magic wrote no GDS"; exit 1; }
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
