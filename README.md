@@ -81,7 +81,7 @@ The whole `signoff run` took about 14 minutes on 8 cores, and `.ci/run` about 16
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the project's
-machines, and the tools that it drives: xschem, ngspice 45, tclsh and the
+machines, and the tools that it drives: xschem, ngspice 45, tclsh, Magic 8.3 and the
 sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of
 `signoff/badgiro.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
@@ -102,6 +102,7 @@ bash .ci/run    # installs what it uses, then `make test`: trim search tests, si
 | folder | contents |
 | --- | --- |
 | xschem/ | leaf schematics and symbols; every sheet but the unit's is written by a script in `scripts/` |
+| layout/ | Magic Tcl scripts that draw the cells from the kit's devices (`make layout`) |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
 | scripts/ | trim search, oscillator runner, the generators of the schematics |
