@@ -129,7 +129,8 @@ set mpb_y [expr {$row_top + 4.0}]
 set well_top [expr {$mpb_y + 3.6}]
 tap_ring n -13.0 -1.6 13.0 $well_top
 
-# Dummies: both contacts strapped to the gate, then out to the right ring
+# DUMMIES
+# Both contacts strapped to the gate, then out to the right ring.
 foreach yc [list 0.0 $row_top] {
     paint_area m1 -10.26 [expr {$yc - 0.645}] -9.7 [expr {$yc + 0.645}]
     paint_area m1 9.7 [expr {$yc - 0.645}] 10.26 [expr {$yc + 0.645}]
@@ -137,7 +138,7 @@ foreach yc [list 0.0 $row_top] {
     mcon_at 12.915 [expr {$yc - 0.15}] 13.085 [expr {$yc + 0.15}]
 }
 
-# Stack sources out to the left ring
+# STACK SOURCES
 foreach yc $rows(vdd,-1) {
     if {$yc == 0.0 || $yc == $row_top} continue
     wire -$contact $yc -13.0 $yc
@@ -170,7 +171,8 @@ paint_area m1 -12.76 [expr {$mn_y - 2.39}] -11.85 [expr {$mn_y + 2.39}]
 paint_area m1 -0.6 [expr {$mn_y + 2.16}] 0.6 [expr {$mn_y + 2.39}]
 
 # nb from the row's outer track up to the MNB gate strap
-wire -12.0 22.0 -12.0 [expr {$mn_y - 2.2}]
+set nb_y [lindex $rows(nb,-1) 0]
+wire -12.0 $nb_y -12.0 [expr {$mn_y - 2.2}]
 
 # pb from the MNC drain down the right edge to the MPB drain
 paint_area m1 12.53 [expr {$mn_y - 2.0}] 13.15 $mn_y
@@ -178,16 +180,18 @@ wire 13.0 [expr {$mn_y - 1.0}] 13.0 $mpb_y
 wire 6.03 $mpb_y 13.0 $mpb_y
 
 # PORTS
-pin vdd   m1 -13.1 3.85 -12.9 4.15 1
+set vdd_y [lindex $rows(vdd,-1) end-1]
+set vg_y [lindex $rows(vg,-1) 0]
+pin vdd   m1 -13.1 [expr {$vdd_y - 0.15}] -12.9 [expr {$vdd_y + 0.15}] 1
 pin vss   m1 -0.15 [expr {$ring_low + 0.3}] 0.15 [expr {$ring_low + 0.6}] 2
 pin gate  m2 -0.15 [expr {$gate_high - 0.15}] 0.15 [expr {$gate_high + 0.15}] 3
-pin vg    m1 -10.9 23.85 -10.6 24.15 4
-pin nb    m1 -12.15 30.0 -11.85 30.3 5
+pin vg    m1 -10.9 [expr {$vg_y - 0.15}] -10.6 [expr {$vg_y + 0.15}] 4
+pin nb    m1 -12.15 [expr {$mpb_y - 0.15}] -11.85 [expr {$mpb_y + 0.15}] 5
 pin pb    m1 9.0 [expr {$mpb_y - 0.15}] 9.3 [expr {$mpb_y + 0.15}] 6
 
 # OUTPUT
 select top cell
-puts "mirror: [box width] x [box height] internal units"
+puts "mirror: [expr {[box width] / 200.0}] x [expr {[box height] / 200.0}] um"
 file mkdir build/layout
 gds write build/layout/mirror.gds
 quit -noprompt
