@@ -57,9 +57,10 @@ osc: netlists
 
 tcltest:
 	tclsh tests/all.tcl
+	tclsh tests/edges.tcl
 
 signoff: netlists
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # The pending list is printed whatever the verdict.
 test: tcltest

@@ -3,6 +3,11 @@
 
 .include spice/badgiro.spice
 
+* INTEGRATION
+* The trapezoidal rule leaves a stiff node ringing where a step crosses the
+* output's snap, which has shown as a false double edge on out. Gear damps it.
+.option method=gear
+
 * SUPPLY AND REFERENCE
 * Both ramp from zero in 1 ms, then stay, except for a 5 ms dip to 0.5 V at
 * time dip (set beyond tstop for none). The hd load has its own supply source

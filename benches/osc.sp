@@ -9,6 +9,11 @@
 .include benches/fixture.sp
 .tran 2u {tstop} 0 200u
 
+* The output edge lasts about 20 ns. Gear with trtol=0.2 places time points
+* inside it, so the edge time, the crowbar charge and the hd load's share are
+* resolved. The default trtol steps over the edge and reads it as 118 us.
+.option trtol=0.2
+
 * The run stops at the fourth rising edge, so tstop is only an upper bound.
 .option autostop
 .meas tran stop_edge when v(out)={vsupply/2} rise=4 td={settle}
@@ -30,10 +35,12 @@ meas tran settle find v(settle) at=2m
 meas tran rise3 when v(out)=$&half rise=3 td=$&settle
 meas tran rise4 when v(out)=$&half rise=4 td=$&settle
 meas tran fall3 when v(out)=$&half fall=1 td=$&rise3
-meas tran rise_low when v(out)=$&low rise=3 td=$&settle
-meas tran rise_high when v(out)=$&high rise=3 td=$&settle
-meas tran fall_high when v(out)=$&high fall=1 td=$&rise3
-meas tran fall_low when v(out)=$&low fall=1 td=$&rise3
+
+* 10 TO 90% EDGES
+* Taken as differences by trig and targ, because a meas result keeps seven
+* digits and an absolute time near 0.2 s would round a 20 ns edge to zero.
+meas tran edge_rise trig v(out) val=$&low rise=3 td=$&settle targ v(out) val=$&high rise=3 td=$&settle
+meas tran edge_fall trig v(out) val=$&high fall=1 td=$&rise3 targ v(out) val=$&low fall=1 td=$&rise3
 
 * FIGURES
 meas tran vmax max v(out) from=$&rise3 to=$&rise4
@@ -45,8 +52,6 @@ let freq_hz = 1/period
 let duty_pct = 100*(fall3 - rise3)/period
 let swing_pct = 100*(vmax - vmin)/vsupply
 let power_nw = -1e9*vsupply*(qdut + qload)/period
-let edge_rise = rise_high - rise_low
-let edge_fall = fall_low - fall_high
 let edge_us = 1e6*edge_rise
 if edge_fall > edge_rise
   let edge_us = 1e6*edge_fall
@@ -58,5 +63,8 @@ echo "swing_pct = $&swing_pct"
 echo "power_nw = $&power_nw"
 echo "edge_us = $&edge_us"
 echo "load_na = $&load_na"
+
+* Without quit, ngspice -b runs the .tran line once more after this block.
+quit
 .endc
 .end

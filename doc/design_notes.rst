@@ -111,9 +111,65 @@ Numerical glitches
 ------------------
 
 In a block bench with the trapezoidal method and a 50 us maximum step, a false
-3 us pulse appeared at the buffer output on about one edge in 60. The same
-circuit at 20 ns steps or with the Gear method shows none. The osc bench
-measures after the second period and none of the signoff runs showed it (the
-30 mismatch samples spread normally), but a single such pulse would read as
-double frequency, so an unexpected high frequency should be checked against
-the ring tap.
+3 us pulse appeared at the buffer output on about one edge in 60, and one
+fixed-seed mismatch sample at ff_hot read half a period (17.7 Hz against about
+8.7 Hz) from a pulse of the same kind. The cause is the integrator, not the
+circuit. The trapezoidal rule does not damp a stiff mode, so where a step
+crosses the buffer's snap, the fast nodes keep an error that changes sign at
+every time point. In a trapezoidal run with ``trtol=0.2`` at tt, node ``a`` of
+the buffer swung 1.08, 1.12, 1.09, 1.11 V on successive points after the snap,
+and the hd load's supply current alternated between +0.3 and -0.3 uA for 2,113
+of 2,624 points, so power read 3.47 nW. With a coarse step the same error
+shows on ``out`` as a fall, a rise and a second fall. Gear integration damps
+these modes, so every whole-circuit bench now uses it (``benches/fixture.sp``).
+
+Output edges in the simulator
+-----------------------------
+
+The output edge lasts about 20 ns, because the output inverter is driven
+through its threshold by the slowly moving middle node. ngspice's step
+control does not see the femtocoulomb charges there, so at the default
+``trtol`` a single 200 us step crossed the edge, and the osc bench read an
+edge of 160 us (trapezoidal) or 118 us (Gear). A meas result also keeps only
+seven digits, which rounds a 10% or 90% crossing time near 0.2 s to 0.1 us.
+We compared these runs of the osc deck at tt, code 32, on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - method
+     - edge rise / fall (ns)
+     - power (nW)
+     - freq (Hz)
+     - CPU (s)
+   * - trapezoidal, default trtol
+     - 160,000 (one step)
+     - 1.1214
+     - 11.202
+     - 20
+   * - Gear, default trtol
+     - 118,000 / 1,190
+     - 1.1364
+     - 11.218
+     - 24
+   * - Gear, trtol=0.5
+     - 19.2 / 39.6
+     - 1.1287
+     - 11.215
+     - 33
+   * - Gear, trtol=0.2
+     - 20.0 / 18.6
+     - 1.1299
+     - 11.221
+     - 37
+   * - Gear, trtol=0.2, steps of at most 0.5 us over 300 us around three edges
+     - 20.1 / 18.3
+     - 1.1313
+     - 11.219
+     - 65
+
+The last row is the reference. Gear with ``trtol=0.2`` agrees with it within
+1 ns on the edges and 0.13% on power, so the osc and edges benches use it.
+The edges are measured with ``trig`` and ``targ``, which return the
+difference itself. The CPU times were taken with several runs side by side.
+

@@ -1,0 +1,95 @@
+# Tests of the edge count in benches/edges.sp, on made-up ring and output waves.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+set passed 0
+set failed 0
+
+proc slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The bench's own lines, from its window to its last echo.
+proc count_lines {} {
+    set text [slurp [file join $::root benches edges.sp]]
+    if {![regexp {\n(\* WINDOW\n.*echo "false_edges = \$&false_edges"\n)} $text -> lines]} {
+        error "benches/edges.sp: no counting block"
+    }
+    return $lines
+}
+
+# PWL text of a wave that starts low and toggles at the given times, 10 ns edges.
+proc pwl {toggles} {
+    set points {0 0}
+    set level 0
+    foreach time [lsort -real $toggles] {
+        lappend points [format %.9g $time] [expr {1.8 * $level}]
+        set level [expr {1 - $level}]
+        lappend points [format %.9g [expr {$time + 10e-9}]] [expr {1.8 * $level}]
+    }
+    return "pwl($points)"
+}
+
+# Ring tap with a 100 ms period for the given number of periods.
+proc tap_toggles {periods} {
+    set toggles {}
+    for {set k 0} {$k < $periods} {incr k} {
+        lappend toggles [expr {0.01 + 0.1 * $k}] [expr {0.06 + 0.1 * $k}]
+    }
+    return $toggles
+}
+
+# Runs the counting block on the waves and returns crossings and false_edges.
+proc count {tap out} {
+    set folder [file join $::root build tests edges]
+    file mkdir $folder
+    set deck "* edge count test\n.subckt ring\nvtap tap 0 [pwl $tap]\nrtap tap 0 1meg\n.ends\n"
+    append deck "xdut ring\nvout out 0 [pwl $out]\nvvdd vdd 0 1.8\n"
+    append deck ".tran 10u 1.2 0 1m\n.control\nset num_threads=1\nrun\n[count_lines].endc\n.end\n"
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
+    set log [slurp [file join $folder run.log]]
+    if {![regexp -line {^crossings = (\S+)$} $log -> crossings]
+        || ![regexp -line {^false_edges = (\S+)$} $log -> false_edges]
+        || ![string is double -strict $crossings] || ![string is double -strict $false_edges]} {
+        error "no edge count"
+    }
+    return [list [expr {round($crossings)}] [expr {round($false_edges)}]]
+}
+
+proc expect {name script expected} {
+    global passed failed
+    if {[catch {uplevel #0 $script} result]} {
+        set result "error: $result"
+    }
+    if {$result eq $expected} {
+        incr passed
+        puts "ok   $name"
+    } else {
+        incr failed
+        puts "FAIL $name: got '$result', expected '$expected'"
+    }
+}
+
+# Output edges 2 ms after each tap edge.
+set tap [tap_toggles 11]
+set out [lmap time $tap {expr {$time + 0.002}}]
+
+# KNOWN ANSWERS
+expect "one output edge per tap edge" {count $tap $out} {16 0}
+expect "a 0.3 us pulse after one edge" {count $tap [concat $out 0.4120 0.4120003]} {18 2}
+expect "a pulse before the window is not counted" {count $tap [concat $out 0.0300 0.0300003]} {16 0}
+expect "one missing output period" {count $tap [lreplace $out 8 9]} {14 2}
+
+# INPUTS THAT MUST FAIL
+expect "too few tap periods" {count [tap_toggles 6] $out} {error: no edge count}
+expect "no tap at all" {count {} $out} {error: no edge count}
+
+puts "edge count: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
