@@ -90,12 +90,19 @@ listed, with its reason, in `signoff/pending`, which the tests print.
 Two commands on a fresh machine:
 
 ```
-make osc        # netlists, then the osc bench at typical: frequency and power at code 32
-bash .ci/run    # installs what it uses, then `make test`: trim search tests, signoff run, pending list
+make osc        # netlists and layouts, then one osc run at typical: frequency, duty, power and edge time at code 32
+bash .ci/run    # as root: installs Debian packages with apt-get, then `make test`
 ```
 
+`.ci/run` calls `apt-get`, so it must run as root (or under sudo). `make test`
+runs the Tcl tests, then `signoff run` on each configuration in `signoff/`,
+and prints `signoff/pending` whatever the verdict. `make osc` leaves out the
+30 mismatch samples of the mismatch row, which only `signoff run` simulates.
+The trim bench prints each code's frequency as its run ends.
+
 `make test` is the test command. `make unit` runs the unit characterisation
-(`doc/unit.rst`).
+(`doc/unit.rst`), and `make crossings` runs the shortest bench of each block
+at the corners beyond CI's three (`doc/crossings.rst`).
 
 ## Layout of the repository
 
