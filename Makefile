@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings test tcltest signoff clean
 
 all: netlists
 
@@ -54,6 +54,21 @@ unit:
 # Nominal run only: the mismatch row's 30 samples stay in `make signoff`.
 osc: netlists
 	signoff sim signoff/badgiro.toml osc --corner tt --samples 0 -j 1
+
+# CROSSINGS
+# Each block's shortest bench once at the corners that the specification's
+# ranges allow beyond the three of CI. Run by hand, not in CI.
+CROSSING_CORNERS := ss_cold ff_hot_low sf fs ff_cap_high ss_cap_low
+CROSSING_BENCHES := osc edges loop startup leak step
+CROSSING_CORE    := mirror_ratio
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@{ for corner in $(CROSSING_CORNERS); do \
+	     for bench in $(CROSSING_BENCHES); do echo "benches/crossings.toml $$bench $$corner"; done; \
+	     for bench in $(CROSSING_CORE); do echo "benches/crossings_core.toml $$bench $$corner"; done; \
+	   done; } | xargs -P 4 -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
+	@grep -h '^row ' build/crossings/*.log
 
 tcltest:
 	tclsh tests/all.tcl
