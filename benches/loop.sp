@@ -2,6 +2,8 @@
 
 .param code=0
 
+.include spice/gidl_well.spice
+
 * SUPPLY AND REFERENCE
 vsup sup 0 {vdd}
 rsup sup vdd 10
@@ -26,6 +28,7 @@ rt5 t5s t5 10k
 
 * CLAMP
 xarray  vg t0 t1 t2 t3 t4 t5 vss gidl_source
+xwell   vg vss gidl_well
 xota    vdd vss vref vg gate nb clamp_ota
 xmirror vdd vss probe vg nb pb mirror
 xstart  vdd vss gate vg kick kick_b startup

@@ -3,6 +3,8 @@
 .param code=0
 .param vfar={vdd < 1.8 ? 1.98 : 1.62}
 
+.include spice/gidl_well.spice
+
 * SUPPLY AND REFERENCE
 * Ramp in 1 ms, then 10 us steps to the far end of 1.62..1.98 V at 40 ms and back at 80 ms.
 vsup sup 0 pwl(0 0 1m {vdd} 40m {vdd} 40.01m {vfar} 80m {vfar} 80.01m {vdd})
@@ -28,6 +30,7 @@ rt5 t5s t5 10k
 
 * CLAMP
 xarray  vg t0 t1 t2 t3 t4 t5 vss gidl_source
+xwell   vg vss gidl_well
 xota    vdd vss vref vg gate nb clamp_ota
 xmirror vdd vss gate vg nb pb mirror
 xstart  vdd vss gate vg kick kick_b startup

@@ -1,9 +1,12 @@
 * Badgiro top level
 
+.include spice/gidl_well.spice
+
 .subckt badgiro vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 out
 
 * GIDL SOURCE AND CLAMP
 xarray  vg trim0 trim1 trim2 trim3 trim4 trim5 vss gidl_source
+xwell   vg vss gidl_well
 xota    vdd vss vref vg gate nb clamp_ota
 xmirror vdd vss gate vg nb pb mirror
 xstart  vdd vss gate vg kick kick_b startup

@@ -106,7 +106,7 @@ proc unit_deck {corner} {
 proc array_deck {corner vdd} {
     global vg_nominal temps codes switch_model
     set deck [header "gidl_source at $corner" $corner]
-    append deck ".include gidl_source.spice\nVg vg 0 $vg_nominal\nVss vss 0 0\n"
+    append deck ".include gidl_source.spice\n.include [file join $::root spice gidl_well.spice]\nVg vg 0 $vg_nominal\nVss vss 0 0\nXwell vg vss gidl_well\n"
     for {set bit 0} {$bit < 6} {incr bit} {
         append deck "Vb$bit b$bit 0 0\nRb$bit b$bit t$bit 10k\n"
     }
@@ -115,7 +115,7 @@ proc array_deck {corner vdd} {
         append deck [off_stack $model $vg_nominal]
     }
     append deck ".control\nset num_threads=1\nset filetype=ascii\n"
-    set saves {i(vg) i(vss) i(vref) @d.xsource.xd1.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]}
+    set saves {i(vg) i(vss) i(vref) @d.xwell.xd1.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]}
     foreach model [list $switch_model nfet_01v8] {
         lappend saves i(vd_$model)
     }
@@ -476,7 +476,7 @@ foreach {corner vdd} $corners {
             set units [expr {$fixed_units + $code}]
             set total [at_point $data i(vss)]
             set reference [at_point $data i(vref)]
-            set diode [expr {abs([at_point $data @d.xsource.xd1.dsky130_fd_pr__model__parasitic__diode_pd2nw\[id\]]) - $gmin * $vg_nominal}]
+            set diode [expr {abs([at_point $data @d.xwell.xd1.dsky130_fd_pr__model__parasitic__diode_pd2nw\[id\]]) - $gmin * $vg_nominal}]
             set off_current 0.0
             set off_groups 0
             set on_drop 0.0
