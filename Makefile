@@ -15,7 +15,7 @@ netlists: $(NETLISTS) $(GENERATED) layout
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/mirror.gds
+LAYOUTS := build/layout/mirror.gds build/layout/gidl_source.gds build/layout/gidl_source.spice
 
 layout: $(LAYOUTS)
 
@@ -24,8 +24,16 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "$@: magic wrote no GDS"; exit 1; }
 
-# The committed picture is written by this rule.
+# The array signs off on Magic's netlist with each finger's own junction.
+build/layout/gidl_source.spice: build/layout/gidl_source.gds build/xschem/gidl_source.spice scripts/finger_junctions.tcl spice/gidl_well.spice
+	signoff extract -D array_netlist= signoff/badgiro_core.toml gidl_source
+	tclsh scripts/finger_junctions.tcl build/extracted/gidl_source.spice $@ build/layout/gidl_source.log spice/gidl_well.spice
+
+# The committed pictures are written by these rules.
 doc/mirror_layout.png: build/layout/mirror.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+doc/gidl_source_layout.png: build/layout/gidl_source.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder

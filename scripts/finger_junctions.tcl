@@ -1,0 +1,138 @@
+# Give every finger of Magic's extracted GIDL array its own drawn junction.
+# Usage: tclsh scripts/finger_junctions.tcl MAGIC.spice OUT.spice LAYOUT.log WELL.spice
+
+# Magic puts the whole diffusion of a node whose fingers have source and drain
+# tied on one finger and gives the others only one side, so the model sees the
+# node's area once too often and every gate edge as sidewall. Each finger gets
+# its own share here, and Magic's capacitors are kept.
+
+lassign $argv source target layout_log well_netlist
+if {$well_netlist eq ""} {
+    puts stderr "usage: tclsh scripts/finger_junctions.tcl MAGIC.spice OUT.spice LAYOUT.log WELL.spice"
+    exit 2
+}
+
+proc slurp {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
+# WELL
+# The diode must carry the well that the layout script printed.
+set log [slurp $layout_log]
+set diode [slurp $well_netlist]
+if {![regexp -line {^well_area_um2 = ([0-9.]+)$} $log -> well_area]
+        || ![regexp -line {^well_perimeter_um = ([0-9.]+)$} $log -> well_perimeter]} {
+    puts stderr "$layout_log: no well_area_um2 or well_perimeter_um"
+    exit 1
+}
+if {![regexp {area=([0-9.]+) perim=([0-9.]+)} $diode -> diode_area diode_perimeter]
+        || $diode_area != $well_area || $diode_perimeter != $well_perimeter} {
+    puts stderr "$well_netlist: the diode is not the drawn well of $well_area um2 and $well_perimeter um"
+    exit 1
+}
+
+set unit_model sky130_fd_pr__pfet_01v8
+set body vg
+set gap 0.29            ;# diffusion between two gates, as the kit's pcell draws it at L=0.2
+set well_cap 0.120e-15  ;# Magic's n-well area capacitance to substrate, F/um2
+
+# READ
+set text [slurp $source]
+if {![regexp -line {^\.subckt gidl_source } $text] || ![regexp -line {^\.ends} $text]} {
+    puts stderr "$source: no gidl_source subcircuit"
+    exit 1
+}
+set lines [split [string map {"\n+" ""} $text] \n]
+
+proc value {line key} {
+    if {![regexp "\\m$key=(\[-0-9.eE+\]+)" $line -> number]} {
+        error "no $key in: $line"
+    }
+    return $number
+}
+
+proc replace {line key number} {
+    regsub "\\m$key=\[-0-9.eE+\]+" $line "$key=[format %.6g $number]" line
+    return $line
+}
+
+# MAGIC'S NODE TOTALS
+# The lumped terminal carries the whole diffusion of its node.
+set lumped {}
+foreach line $lines {
+    if {[lindex $line 5] ne $unit_model} continue
+    lassign $line name drain gate source bulk
+    foreach {node area perimeter} [list $drain [value $line ad] [value $line pd] \
+            $source [value $line as] [value $line ps]] {
+        if {![dict exists $lumped $node] || $area > [lindex [dict get $lumped $node] 0]} {
+            dict set lumped $node [list $area $perimeter]
+        }
+    }
+}
+
+# REWRITE
+# A finger with gate, source and drain on one sd net ends a segment, and its
+# drain is the segment's outer diffusion. Every other side is half a shared one.
+set output {}
+set totals {}
+set fingers 0
+set well_removed 0
+foreach line $lines {
+    if {[lindex $line 5] eq $unit_model} {
+        lassign $line name drain gate source bulk
+        set width [value $line w]
+        set half_area [expr {$width * $gap / 2}]
+        set half_perimeter [expr {$width + $gap}]
+        if {$drain eq $gate && $gate eq $source && $drain ne $body} {
+            set drain_area [expr {2 * $half_area}]
+            set drain_perimeter [expr {2 * ($width + $gap)}]
+        } else {
+            set drain_area $half_area
+            set drain_perimeter $half_perimeter
+        }
+        set line [replace $line ad $drain_area]
+        set line [replace $line pd $drain_perimeter]
+        set line [replace $line as $half_area]
+        set line [replace $line ps $half_perimeter]
+        dict set totals $drain [expr {([dict exists $totals $drain] ? [dict get $totals $drain] : 0) + $drain_area}]
+        dict set totals $source [expr {[dict get $totals $source] + $half_area}]
+        incr fingers
+    } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second farads]
+              && [lsort [list $first $second]] eq {vg vss}} {
+        # The well's area capacitance is counted by the junction capacitance of
+        # spice/gidl_well.spice, so Magic's copy leaves this capacitor.
+        set well_removed [expr {$well_area * $well_cap}]
+        set remaining [expr {$farads - $well_removed}]
+        if {$remaining <= 0} {
+            puts stderr "$source: vg to vss holds [format %.4g $farads] F, less than the well's [format %.4g $well_removed] F"
+            exit 1
+        }
+        set line [lreplace $line 3 3 [format %.6g $remaining]]
+    }
+    lappend output $line
+}
+lset output 0 "[lindex $output 0], one junction a finger from scripts/finger_junctions.tcl"
+
+# CHECK
+# The fingers' areas must add up to Magic's own node totals, except on the
+# body net, whose dummy strips end in diffusions that no unit shares.
+if {$fingers == 0 || $well_removed == 0} {
+    puts stderr "$source: no $unit_model fingers or no vg to vss capacitor"
+    exit 1
+}
+dict for {node total} $totals {
+    if {$node eq $body} continue
+    set expected [lindex [dict get $lumped $node] 0]
+    if {abs($total - $expected) > 0.01 * $expected} {
+        puts stderr "$node: fingers hold $total um2 of diffusion, Magic's node $expected um2"
+        exit 1
+    }
+}
+
+set file [open $target w]
+puts $file [join $output \n]
+close $file
+puts "$target: $fingers fingers, [format %.1f [expr {$well_removed * 1e15}]] fF of well moved to the diode"
