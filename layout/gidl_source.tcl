@@ -125,17 +125,11 @@ proc strip {x y nf first last} {
     rect m2 [expr {[contact_x $x 0] - 0.18}] [expr {$y + 0.525}] [expr {[contact_x $x $nf] + 0.18}] [expr {$y + 0.895}]
 }
 
-# A group segment: k units between two end fingers whose gates sit on the segment's own
-# net, so that every unit finger has a shared diffusion on both sides and LVS drops the ends.
+# A group segment: k units in one device. Its two outer diffusions are the only
+# ones that no other finger shares.
 proc segment {x y k} {
-    set nf [expr {4 * $k + 2}]
-    strip $x $y $nf 1 [expr {$nf - 2}]
-    rect li [expr {$x + 0.24}] [expr {$y + 0.095}] [expr {$x + 0.735}] [expr {$y + 0.265}]
-    rect li [expr {$x + 0.24}] [expr {$y + 0.095}] [expr {$x + 0.41}] [expr {$y + 0.94}]
-    set gx [lindex [gate_at $x $y [expr {$nf - 1}]] 0]
-    set sx [contact_x $x $nf]
-    rect li [expr {$gx - 0.165}] [expr {$y + 1.155}] [expr {$sx + 0.085}] [expr {$y + 1.325}]
-    rect li [expr {$sx - 0.085}] [expr {$y + 0.48}] [expr {$sx + 0.085}] [expr {$y + 1.325}]
+    set nf [expr {4 * $k}]
+    strip $x $y $nf 0 [expr {$nf - 1}]
     return [width_of $nf]
 }
 
@@ -150,7 +144,7 @@ proc dummy {x y nf} {
 proc core_width {list} {
     set width 0
     foreach {net k} $list {
-        set width [expr {$width + [width_of [expr {4 * $k + 2}]] + $::gap}]
+        set width [expr {$width + [width_of [expr {4 * $k}]] + $::gap}]
     }
     return $width
 }
@@ -177,7 +171,7 @@ foreach {row list} $rows {
     set x [expr {-$width / 2}]
     set x [expr {$x + [dummy $x $y $k_end] + $gap}]
     foreach {net k} $list {
-        set nf [expr {4 * $k + 2}]
+        set nf [expr {4 * $k}]
         lappend stubs $row $net [contact_x $x [expr {$nf / 2}]] [expr {$y + 0.71}]
         set x [expr {$x + [segment $x $y $k] + $gap}]
     }

@@ -4,7 +4,7 @@
 # Magic puts the whole diffusion of a node whose fingers have source and drain
 # tied on one finger and gives the others only one side, so the model sees the
 # node's area once too often and every gate edge as sidewall. Each finger gets
-# its own share here, and Magic's capacitors are kept.
+# its own drawn share here, and Magic's capacitors are kept.
 
 lassign $argv source target layout_log well_netlist
 if {$well_netlist eq ""} {
@@ -62,20 +62,40 @@ proc replace {line key number} {
 # MAGIC'S NODE TOTALS
 # The lumped terminal carries the whole diffusion of its node.
 set lumped {}
+set count {}
 foreach line $lines {
     if {[lindex $line 5] ne $unit_model} continue
     lassign $line name drain gate source bulk
-    foreach {node area perimeter} [list $drain [value $line ad] [value $line pd] \
-            $source [value $line as] [value $line ps]] {
-        if {![dict exists $lumped $node] || $area > [lindex [dict get $lumped $node] 0]} {
-            dict set lumped $node [list $area $perimeter]
-        }
+    if {$drain ne $source} {
+        puts stderr "$name: source and drain apart, which no finger of the array has"
+        exit 1
+    }
+    dict incr count $drain
+    set area [expr {max([value $line ad], [value $line as])}]
+    set perimeter [expr {max([value $line pd], [value $line ps])}]
+    if {![dict exists $lumped $drain] || $area > [lindex [dict get $lumped $drain] 0]} {
+        dict set lumped $drain [list $area $perimeter [value $line w]]
     }
 }
 
+# SEGMENT ENDS
+# A segment of n fingers has n+1 diffusions, so the node's total tells how many
+# segments it holds. Every segment has two outer diffusions that no other finger
+# shares. Fingers on one net are in parallel, so it does not matter which of
+# them carry these, as long as each carries at most one.
+set ends {}
+dict for {node total} $lumped {
+    if {$node eq $body} continue
+    lassign $total area perimeter width
+    set segments [expr {$area / ($width * $gap) - [dict get $count $node]}]
+    if {abs($segments - round($segments)) > 0.01 || round($segments) < 1} {
+        puts stderr "$node: [format %.4g $area] um2 is no whole number of diffusions for [dict get $count $node] fingers"
+        exit 1
+    }
+    dict set ends $node [expr {2 * round($segments)}]
+}
+
 # REWRITE
-# A finger with gate, source and drain on one sd net ends a segment, and its
-# drain is the segment's outer diffusion. Every other side is half a shared one.
 set output {}
 set totals {}
 set fingers 0
@@ -86,19 +106,21 @@ foreach line $lines {
         set width [value $line w]
         set half_area [expr {$width * $gap / 2}]
         set half_perimeter [expr {$width + $gap}]
-        if {$drain eq $gate && $gate eq $source && $drain ne $body} {
+        set drain_area $half_area
+        set drain_perimeter $half_perimeter
+        if {[dict exists $ends $drain] && [dict get $ends $drain] > 0} {
+            dict incr ends $drain -1
             set drain_area [expr {2 * $half_area}]
             set drain_perimeter [expr {2 * ($width + $gap)}]
-        } else {
-            set drain_area $half_area
-            set drain_perimeter $half_perimeter
         }
         set line [replace $line ad $drain_area]
         set line [replace $line pd $drain_perimeter]
         set line [replace $line as $half_area]
         set line [replace $line ps $half_perimeter]
-        dict set totals $drain [expr {([dict exists $totals $drain] ? [dict get $totals $drain] : 0) + $drain_area}]
-        dict set totals $source [expr {[dict get $totals $source] + $half_area}]
+        if {![dict exists $totals $drain]} {dict set totals $drain {0 0}}
+        lassign [dict get $totals $drain] area_sum perimeter_sum
+        dict set totals $drain [list [expr {$area_sum + $drain_area + $half_area}] \
+            [expr {$perimeter_sum + $drain_perimeter + $half_perimeter}]]
         incr fingers
     } elseif {[regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> first second farads]
               && [lsort [list $first $second]] eq {vg vss}} {
@@ -117,7 +139,7 @@ foreach line $lines {
 lset output 0 "[lindex $output 0], one junction a finger from scripts/finger_junctions.tcl"
 
 # CHECK
-# The fingers' areas must add up to Magic's own node totals, except on the
+# Area and perimeter must add up to Magic's own node totals, except on the
 # body net, whose dummy strips end in diffusions that no unit shares.
 if {$fingers == 0 || $well_removed == 0} {
     puts stderr "$source: no $unit_model fingers or no vg to vss capacitor"
@@ -125,10 +147,11 @@ if {$fingers == 0 || $well_removed == 0} {
 }
 dict for {node total} $totals {
     if {$node eq $body} continue
-    set expected [lindex [dict get $lumped $node] 0]
-    if {abs($total - $expected) > 0.01 * $expected} {
-        puts stderr "$node: fingers hold $total um2 of diffusion, Magic's node $expected um2"
-        exit 1
+    foreach sum $total expected [lrange [dict get $lumped $node] 0 1] what {area perimeter} {
+        if {abs($sum - $expected) > 0.01 * $expected} {
+            puts stderr "$node: the fingers' $what adds up to $sum, Magic's node to $expected"
+            exit 1
+        }
     }
 }
 

@@ -5,5 +5,5 @@
 * it follows the bias and the corner, and the schematic runs have no other.
 * The extracted array therefore carries no well capacitance of Magic's.
 .subckt gidl_well vg vss
-XD1 vss vg sky130_fd_pr__model__parasitic__diode_pd2nw area=1149.58 perim=162.14
+XD1 vss vg sky130_fd_pr__model__parasitic__diode_pd2nw area=988.00 perim=144.50
 .ends gidl_well
