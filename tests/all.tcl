@@ -1,4 +1,4 @@
-# Tests of the trim search.
+# Tests of the trim search and of the array junctions.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts trim.tcl]
@@ -64,5 +64,7 @@ expect_error "run without a number" {trim::bisect {apply {{code} {return nan}}} 
 expect_error "run that fails" {trim::bisect {apply {{code} {error "no frequency from run"}}} 10.0} "no frequency from run"
 expect_error "code out of range" {trim::nearest {64 10.0} 10.0} "code 64 is outside 0 to 63"
 
-puts "trim search: $passed passed, $failed failed"
+source [file join $here junctions.tcl]
+
+puts "trim search and array junctions: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
