@@ -60,7 +60,7 @@ xp8 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58
 xp9 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * WIRE LOADS
-cvg    vg     vss 20f
+* vg has no estimate because the extracted array carries its wiring.
 cgate  gate   vss 8f
 cnb    nb     vss 15f
 cpb    pb     vss 15f

@@ -6,14 +6,16 @@ file mkdir $out
 cd $out
 
 # FLOORPLAN
-# Each row is palindromic and rows 1 and 2 repeat below the middle row, so every
-# group has its centroid at the array's centre. Each entry is a net and a unit count.
+# Rows above the middle one are the rows below it reversed, and the middle row is
+# a palindrome, so every group has its centroid at the array's centre. Each entry
+# is a net and a unit count. Every segment end adds an outer diffusion that the
+# schematic's units do not have, so each group keeps to as few segments as this allows.
 set rows {
-    -2 {sd4 2 sd5 4 vss 7 sd5 4 sd4 2}
-    -1 {sd5 4 sd4 2 vss 7 sd4 2 sd5 4}
-     0 {vss 2 sd3 4 sd2 2 sd1 1 sd0 1 sd1 1 sd2 2 sd3 4 vss 2}
-     1 {sd5 4 sd4 2 vss 7 sd4 2 sd5 4}
-     2 {sd4 2 sd5 4 vss 7 sd5 4 sd4 2}
+    -2 {vss 4 sd5 16}
+    -1 {sd4 8 vss 12}
+     0 {sd3 4 sd2 2 sd1 1 sd0 1 sd1 1 sd2 2 sd3 4}
+     1 {vss 12 sd4 8}
+     2 {sd5 16 vss 4}
 }
 set dummy_rows {-3 3}
 set nets {vss sd5 sd4 sd3 sd2 sd1 sd0}
@@ -329,7 +331,7 @@ foreach net $nets {
     set x2 [tcl::mathfunc::max {*}$ends]
     rect m3 [expr {$x1 - 0.21}] [expr {$line_y - 0.17}] [expr {$x2 + 0.19}] [expr {$line_y + 0.17}]
     via3 [dict get $bus_x $net] $line_y
-    set highest [dict get $track 0 vss]
+    set highest $line_y
     foreach row {-2 -1 0 1 2} {
         if {[dict exists $track $row $net]} {set highest [expr {max($highest, [dict get $track $row $net])}]}
     }

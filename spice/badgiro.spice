@@ -17,8 +17,7 @@ xbuffer vdd vss tap out nb pb schmitt_buffer
 
 * ESTIMATED WIRE LOADS
 * Metal 1 and 2 at about 0.1 fF/um over the routes of a compact floorplan.
-* vg runs the length of the array and up to the pass device, so it carries the most.
-cvg     vg     vss 20f
+* vg has none here because the extracted array carries its wiring.
 cgate   gate   vss 8f
 cnb     nb     vss 15f
 cpb     pb     vss 15f

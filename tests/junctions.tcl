@@ -6,7 +6,7 @@ set finger_sidewall 0.58
 set end_sidewall 0.71
 
 # Fingers and segments of each sd net in layout/gidl_source.tcl
-set floorplan {vss {128 6} sd5 {128 8} sd4 {64 8} sd3 {32 2} sd2 {16 2} sd1 {8 2} sd0 {4 1}}
+set floorplan {vss {128 4} sd5 {128 2} sd4 {64 2} sd3 {32 2} sd2 {16 2} sd1 {8 2} sd0 {4 1}}
 
 # Returns net -> {fingers sidewall_um} over the fingers whose gate is on vg.
 proc sidewalls {path} {
