@@ -26,7 +26,7 @@ build/layout/%.gds: layout/%.tcl
 
 # The array signs off on Magic's netlist with each finger's own junction.
 build/layout/gidl_source.spice: build/layout/gidl_source.gds build/xschem/gidl_source.spice scripts/finger_junctions.tcl spice/gidl_well.spice
-	signoff extract -D array_netlist= signoff/badgiro_core.toml gidl_source
+	signoff extract -D array_netlist= --out build/layout/extract signoff/badgiro_core.toml gidl_source
 	tclsh scripts/finger_junctions.tcl build/extracted/gidl_source.spice $@ build/layout/gidl_source.log spice/gidl_well.spice
 
 # The committed pictures are written by these rules.

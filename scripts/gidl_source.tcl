@@ -4,14 +4,14 @@
 
 set fixed_units 32
 set trim_bits 6
-set dummy_units 25 ;# two dummy rows of 12 slots and one filler slot
-set dummy_fingers 20 ;# one at each end of the ten rows
+set dummy_units 25 ;# LVS drops every dummy, so these counts need not follow the layout
+set dummy_fingers 20
 
 set switch_model nfet_g5v0d10v5
 set switch_width 0.42
 set switch_length 8
 
-set sheet_columns 16 ;# drawing only, the floorplan has twelve slots a row
+set sheet_columns 16 ;# drawing only
 set sheet_pitch_x 120
 set sheet_pitch_y 200
 
@@ -134,7 +134,7 @@ for {set bit 0} {$bit < $trim_bits} {incr bit} {
 note [expr {$right_x + 280}] $switch_y 0.3 "switches $switch_model W=$switch_width L=$switch_length,\ntwo in series: an off group draws about 20 fA\nfrom vg at 70 C, mostly drain junction, where\ntwo nfet_01v8 L=8 draw 0.15 to 0.27 pA,\nand 32 units on drop under 40 uV"
 
 # edge dummies
-note -400 [expr {$y0 - 20}] 0.3 "edge dummies, every terminal on vg:\ntwo dummy rows, one filler slot\nand a finger at each row end"
+note -400 [expr {$y0 - 20}] 0.3 "edge dummies, every terminal on vg:\nthe drawn ones are two dummy rows and a strip\nat each end of the unit rows, and LVS drops them all"
 set y0 [unit_block xd $dummy_units 0 $y0 vg]
 for {set index 0} {$index < $dummy_fingers} {incr index} {
     set x [expr {($index % 10) * $sheet_pitch_x * 3 / 2 + 20}]
