@@ -115,10 +115,10 @@ proc contact_x {x j} {
     return [expr {$x + $::edge + $::pitch * $j}]
 }
 
-# One device of nf fingers on one row. Gates in the list "tied" go to the vg straps.
-proc strip {x y nf first last} {
+# One device of nf fingers on one row, every gate on the vg straps.
+proc strip {x y nf} {
     place [pfet $nf] $x $y
-    for {set i $first} {$i <= $last} {incr i} {
+    for {set i 0} {$i < $nf} {incr i} {
         mcon {*}[gate_at $x $y $i]
     }
     for {set j 0} {$j <= $nf} {incr j} {
@@ -131,12 +131,12 @@ proc strip {x y nf first last} {
 # ones that no other finger shares.
 proc segment {x y k} {
     set nf [expr {4 * $k}]
-    strip $x $y $nf 0 [expr {$nf - 1}]
+    strip $x $y $nf
     return [width_of $nf]
 }
 
 proc dummy {x y nf} {
-    strip $x $y $nf 0 [expr {$nf - 1}]
+    strip $x $y $nf
     return [width_of $nf]
 }
 
