@@ -8,7 +8,7 @@ set end_sidewall 0.71
 # Fingers and segments of each sd net in layout/gidl_source.tcl
 set floorplan {vss {128 4} sd5 {128 2} sd4 {64 2} sd3 {32 2} sd2 {16 2} sd1 {8 2} sd0 {4 1}}
 
-# Returns net -> {fingers sidewall_um} over the fingers whose gate is on vg.
+# Returns net -> {fingers sidewall_um} over the unit fingers, whose gate is on vg.
 proc sidewalls {path} {
     set file [open $path]
     set text [string map {"\n+" ""} [read $file]]
@@ -20,7 +20,7 @@ proc sidewalls {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[lindex $line 5] ne "sky130_fd_pr__pfet_01v8" || [lindex $line 2] ne "vg"} continue
+        if {[lindex $line 5] ne "sky130_fd_pr__pfet_01v8" || [lindex $line 2] ne "vg" || [lindex $line 1] eq "vg"} continue
         set values {}
         foreach key {ad pd as ps w} {
             if {![regexp "\\m$key=(\[0-9.eE+-\]+)" $line -> value] || ![string is double -strict $value]} {
