@@ -322,28 +322,41 @@ Floorplan and n-well diode
 
 The array's n-well sits on ``vg``, 1.45 V above the substrate, so its reverse
 leakage flows from ``vg`` to ``vss`` with the units' current, is copied to the
-ring, and cannot be trimmed. The schematic carries it as the kit's
-sky130_fd_pr__model__parasitic__diode_pd2nw with the drawn well of the whole
-array (433 um2, 89 um).
+ring, and cannot be trimmed. It is the kit's
+sky130_fd_pr__model__parasitic__diode_pd2nw in ``spice/gidl_well.spice``,
+which the top level and the loop and step benches place beside the array. Its
+area and perimeter (901.53 um2, 135.06 um) are the well that
+``layout/gidl_source.tcl`` prints, and the Makefile refuses an extracted array
+whose well differs. The diode's junction capacitance is the only copy of the
+well capacitance that is simulated.
 
-The well is estimated from this common-centroid floorplan:
+The drawn array (``doc/gidl_source_layout.png``) has five unit rows between two
+dummy rows. Rows -2 and -1 are rows 2 and 1 reversed, so every group has its
+centroid at the centre.
 
-- Ten rows of twelve unit slots. A unit is four fingers at 0.48 um pitch,
-  1.92 um long, and a slot row is 23.0 um.
-- Rows 2 to 9 hold the 95 units and one filler. Each group is placed
-  point-symmetric about the array centre in runs of abutting units, so that
-  runs of one group share their end diffusions. The fixed group and trim5
-  fill rows 2, 3, 8 and 9 in runs of six, rows 4 and 7 hold runs of four of the
-  fixed group, trim4 and trim5, and rows 5 and 6 hold trim4, trim3, trim2,
-  trim1, and trim0 paired with the filler.
-- Rows 1 and 10 are dummy rows, and every row ends in a dummy finger on its
-  own diffusion. Up to four diffusion breaks between runs add 0.57 um each,
-  and the row ends add 1.2 um each, so a row is about 27.7 um long. At a row
-  pitch of 1.2 um the ten rows are 12 um tall.
-- An n-tap ring and the well enclosure add 1.2 um on each side, which gives a
-  well of 30.1 um by 14.4 um.
+.. list-table:: Unit rows of the drawn array, units per segment from left to right
+   :header-rows: 1
+   :widths: 15 85
 
-.. list-table:: n-well diode current at 1.45 V (make unit, schematic)
+   * - Row
+     - Segments
+   * - 2
+     - trim5 16, fixed 4
+   * - 1
+     - fixed 12, trim4 8
+   * - 0
+     - trim3 4, trim2 2, trim1 1, trim0 1, trim1 1, trim2 2, trim3 4
+
+- A segment is one pfet_01v8 device with four fingers a unit at 0.49 um pitch,
+  which leaves 0.29 um of shared diffusion between gates against the
+  schematic's 0.28 um.
+- Every segment end is an outer diffusion that the schematic's units do not
+  have, so each group keeps to the fewest segments that hold its centroid
+  (15 in all). Every row ends in a dummy strip on ``vg``, and the strips even
+  out the row lengths.
+- The switches sit below the well, each pair in its own p-tap ring.
+
+.. list-table:: n-well diode current at 1.45 V (make unit, schematic, with the 433 um2 and 89 um well of an earlier floorplan estimate)
    :header-rows: 1
    :widths: 20 20 60
 
@@ -365,11 +378,22 @@ The diode model has no process corner, so the figures hold at tt, ss and ff.
 Limits of these figures
 -----------------------
 
-- The schematic gives every finger a shared diffusion on both sides, which
-  holds inside a run. The 23 runs of the floorplan end in 46 end diffusions,
-  each with 0.72 um more sidewall than a shared half, about 47 fA at 70 C.
-  That adds about 1.1% at code 0 and 1.5% at code 63 at 70 C and nothing that
-  matters at 27 C. Extraction of the drawn array will carry it.
+- The schematic gives every finger a shared diffusion on both sides. The drawn
+  array adds 30 outer diffusions at the segment ends and 0.29 um rather than
+  0.28 um between gates. With ``signoff sim signoff/badgiro_core.toml
+  array_current``, the extracted array draws 1.47%, 1.21% and 1.74% more
+  per unit than the schematic array at codes 0, 32 and 63 at ff_hot (70 C),
+  and under 0.02% more at tt (27 C). The extracted junction share at 70 C is
+  14.5% at ff and 10.9% at tt (code 0, from the kit's ibd, ibs, igidl and
+  igisl of every unit finger in one operating point).
+- Magic gives the whole diffusion of a node whose fingers have source and
+  drain tied to one finger and counts every gate edge as sidewall. For the
+  fixed group that is 173.6 um of sidewall against 79.9 um drawn, and the
+  array drew 31% more per unit than the schematic unit at ff_hot. The array
+  therefore signs off on ``build/layout/gidl_source.spice``, which
+  ``scripts/finger_junctions.tcl`` writes from Magic's netlist with each
+  finger's own drawn junction, and ``tests/junctions.tcl`` checks its sidewall
+  on every ``sd`` net.
 - In a deck with the whole array on one node, the branch current of the source
   on ``vg`` is wrong by up to 1.2 pA (``vg_branch_error``, 0.9% at code 63,
   tt, 27 C), while the current at ``vss`` agrees with the unit count to
