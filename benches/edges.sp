@@ -38,7 +38,8 @@ let before = points - 2
 let change = abs(above[1,$&final] - above[0,$&before])
 let later = time[1,$&final]
 let window = (later gt first) * (later le last)
-let crossings = mean(change*window)*length(change)
+* A mean times a length can miss a whole number by a rounding error.
+let crossings = floor(mean(change*window)*length(change) + 0.5)
 let false_edges = abs(crossings - 16)
 echo "crossings = $&crossings"
 echo "false_edges = $&false_edges"

@@ -39,8 +39,12 @@ meas tran fall3 when v(out)=$&half fall=1 td=$&rise3
 * 10 TO 90% EDGES
 * Taken as differences by trig and targ, because a meas result keeps seven
 * digits and an absolute time near 0.2 s would round a 20 ns edge to zero.
-meas tran edge_rise trig v(out) val=$&low rise=3 td=$&settle targ v(out) val=$&high rise=3 td=$&settle
-meas tran edge_fall trig v(out) val=$&high fall=1 td=$&rise3 targ v(out) val=$&low fall=1 td=$&rise3
+* Both start 1 ms before the measured edge, so that a blip at power-up that
+* crosses one level and not the other cannot pair levels of different edges.
+let rise_from = rise3 - 1m
+let fall_from = fall3 - 1m
+meas tran edge_rise trig v(out) val=$&low rise=1 td=$&rise_from targ v(out) val=$&high rise=1 td=$&rise_from
+meas tran edge_fall trig v(out) val=$&high fall=1 td=$&fall_from targ v(out) val=$&low fall=1 td=$&fall_from
 
 * FIGURES
 meas tran vmax max v(out) from=$&rise3 to=$&rise4

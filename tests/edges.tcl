@@ -60,7 +60,7 @@ proc count {tap out} {
         || ![string is double -strict $crossings] || ![string is double -strict $false_edges]} {
         error "no edge count"
     }
-    return [list [expr {round($crossings)}] [expr {round($false_edges)}]]
+    return [list $crossings $false_edges]
 }
 
 proc expect {name script expected} {
