@@ -68,7 +68,7 @@ osc: netlists
 # ranges allow beyond the three of CI. Run by hand, not in CI.
 CROSSING_CORNERS := ss_cold ff_hot_low sf fs ff_cap_high ss_cap_low
 CROSSING_BENCHES := osc edges loop startup leak step
-CROSSING_CORE    := mirror_ratio
+CROSSING_CORE    := mirror_ratio array_current
 
 crossings: netlists
 	@mkdir -p build/crossings
