@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-GENERATED := build/generated/gidl_source.sch build/generated/clamp_ota.sch build/generated/ring.sch
+GENERATED := build/generated/gidl_source.sch build/generated/ring.sch
 
 netlists: $(NETLISTS) $(GENERATED) layout
 
@@ -40,13 +40,9 @@ build/generated/gidl_source.sch: scripts/gidl_source.tcl
 	@mkdir -p $(@D)
 	tclsh $< > $@
 
-build/generated/clamp_ota.sch: scripts/clamp_sheets.py scripts/sheet.py
+build/generated/ring.sch: scripts/ring.tcl
 	@mkdir -p $(@D)
-	python3 scripts/clamp_sheets.py $(@D)
-
-build/generated/ring.sch: scripts/ring_sheets.py
-	@mkdir -p $(@D)
-	python3 scripts/ring_sheets.py $(@D)
+	tclsh $< > $@
 
 unit:
 	$(MAKE) -C benches/unit
