@@ -28,8 +28,9 @@ build/layout/%.gds: layout/%.tcl
 doc/mirror_layout.png: build/layout/mirror.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# Every sheet is a prerequisite because a parent netlist holds its children.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) --netlist_filename $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }

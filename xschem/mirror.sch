@@ -19,11 +19,16 @@ N 920 -440 1140 -440 {}
 N 60 440 620 440 {}
 N 620 440 920 440 {}
 N 920 440 1140 440 {}
-N 380 -290 380 -270 {}
-N 380 -210 380 -190 {}
-N 380 -130 380 -110 {}
-N 380 -50 380 -30 {}
-N 380 30 380 50 {}
+N 380 -290 380 -280 {}
+N 380 -280 380 -270 {}
+N 380 -210 380 -200 {}
+N 380 -200 380 -190 {}
+N 380 -130 380 -120 {}
+N 380 -120 380 -110 {}
+N 380 -50 380 -40 {}
+N 380 -40 380 -30 {}
+N 380 30 380 40 {}
+N 380 40 380 50 {}
 N 420 -320 500 -320 {}
 N 420 -240 500 -240 {}
 N 420 -160 500 -160 {}
@@ -35,11 +40,16 @@ N 500 -240 500 -160 {}
 N 500 -160 500 -80 {}
 N 500 -80 500 0 {}
 N 500 0 500 80 {}
-N 620 -290 620 -270 {}
-N 620 -210 620 -190 {}
-N 620 -130 620 -110 {}
-N 620 -50 620 -30 {}
-N 620 30 620 50 {}
+N 620 -290 620 -280 {}
+N 620 -280 620 -270 {}
+N 620 -210 620 -200 {}
+N 620 -200 620 -190 {}
+N 620 -130 620 -120 {}
+N 620 -120 620 -110 {}
+N 620 -50 620 -40 {}
+N 620 -40 620 -30 {}
+N 620 30 620 40 {}
+N 620 40 620 50 {}
 N 580 -320 500 -320 {}
 N 580 -240 500 -240 {}
 N 580 -160 500 -160 {}
@@ -76,8 +86,6 @@ N 860 -320 860 -260 {}
 N 860 -260 920 -260 {}
 N 920 0 1140 0 {}
 N 860 220 1140 220 {}
-C {devices/iopin.sym} 60 -440 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 60 440 0 1 {name=p2 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -320 0 1 {name=MP_1
 L=20
 W=0.42
@@ -246,20 +254,6 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 380 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -240 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -160 0 0 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 80 0 0 {name=l6 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -320 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -160 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -80 0 1 {name=l10 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 80 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {devices/iopin.sym} 60 180 0 1 {name=p3 lab=gate}
-C {devices/iopin.sym} 60 260 0 1 {name=p4 lab=vg}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MNB
 L=12
 W=4
@@ -302,8 +296,34 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/iopin.sym} 60 -440 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 440 0 1 {name=p2 lab=vss}
+C {devices/lab_pin.sym} 380 -320 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -160 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 -80 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 380 80 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -320 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -240 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -160 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -80 0 1 {name=l10 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 80 0 1 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/iopin.sym} 60 180 0 1 {name=p3 lab=gate}
+C {devices/iopin.sym} 60 260 0 1 {name=p4 lab=vg}
 C {devices/lab_pin.sym} 620 320 0 1 {name=l13 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 320 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} 1140 0 0 0 {name=p5 lab=pb}
 C {devices/iopin.sym} 1140 220 0 0 {name=p6 lab=nb}
+C {devices/lab_pin.sym} 380 -280 0 0 {name=l16 sig_type=std_logic lab=pass1}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l17 sig_type=std_logic lab=copy1}
+C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=pass2}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l19 sig_type=std_logic lab=copy2}
+C {devices/lab_pin.sym} 380 -120 0 0 {name=l20 sig_type=std_logic lab=pass3}
+C {devices/lab_pin.sym} 620 -120 0 1 {name=l21 sig_type=std_logic lab=copy3}
+C {devices/lab_pin.sym} 380 -40 0 0 {name=l22 sig_type=std_logic lab=pass4}
+C {devices/lab_pin.sym} 620 -40 0 1 {name=l23 sig_type=std_logic lab=copy4}
+C {devices/lab_pin.sym} 380 40 0 0 {name=l24 sig_type=std_logic lab=pass5}
+C {devices/lab_pin.sym} 620 40 0 1 {name=l25 sig_type=std_logic lab=copy5}

@@ -22,10 +22,12 @@ N 400 260 660 260 {}
 N 660 260 700 260 {}
 N 700 260 760 260 {}
 N 400 -260 400 -190 {}
-N 400 -130 400 -90 {}
+N 400 -130 400 -110 {}
+N 400 -110 400 -90 {}
 N 400 -30 400 0 {}
 N 400 0 400 30 {}
-N 400 90 400 130 {}
+N 400 90 400 110 {}
+N 400 110 400 130 {}
 N 400 190 400 260 {}
 N 200 -160 360 -160 {}
 N 200 0 320 0 {}
@@ -96,16 +98,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/iopin.sym} 100 -260 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 100 260 0 1 {name=p2 lab=vss}
-C {devices/lab_pin.sym} 400 -160 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 60 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 160 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 200 -160 0 1 {name=p3 lab=pb}
-C {devices/iopin.sym} 200 0 0 1 {name=p4 lab=in}
-C {devices/iopin.sym} 200 160 0 1 {name=p5 lab=nb}
-C {devices/iopin.sym} 760 0 0 0 {name=p6 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 640 100 0 0 {name=MC
 W=6
 L=7.6
@@ -120,4 +112,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
+C {devices/iopin.sym} 100 -260 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 100 260 0 1 {name=p2 lab=vss}
+C {devices/lab_pin.sym} 400 -160 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 60 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 160 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 200 -160 0 1 {name=p3 lab=pb}
+C {devices/iopin.sym} 200 0 0 1 {name=p4 lab=in}
+C {devices/iopin.sym} 200 160 0 1 {name=p5 lab=nb}
+C {devices/iopin.sym} 760 0 0 0 {name=p6 lab=out}
 C {devices/lab_pin.sym} 660 100 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 -110 0 1 {name=l6 sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 400 110 0 1 {name=l7 sig_type=std_logic lab=dn}

@@ -60,37 +60,45 @@ N 240 90 240 80 {}
 N 240 80 400 80 {}
 N 60 -40 340 -40 {}
 N 800 -300 800 -230 {}
-N 800 -170 800 -150 {}
+N 800 -170 800 -160 {}
+N 800 -160 800 -150 {}
 N 800 -90 800 -40 {}
 N 800 -40 800 10 {}
-N 800 70 800 90 {}
+N 800 70 800 80 {}
+N 800 80 800 90 {}
 N 800 150 800 240 {}
 N 760 -120 740 -120 {}
 N 740 -120 740 -40 {}
 N 740 -40 740 40 {}
 N 740 40 760 40 {}
-N 400 -40 540 -40 {}
+N 400 -40 480 -40 {}
+N 480 -40 540 -40 {}
 N 540 -40 740 -40 {}
 N 1200 -300 1200 -230 {}
-N 1200 -170 1200 -150 {}
+N 1200 -170 1200 -160 {}
+N 1200 -160 1200 -150 {}
 N 1200 -90 1200 -40 {}
 N 1200 -40 1200 10 {}
-N 1200 70 1200 90 {}
+N 1200 70 1200 80 {}
+N 1200 80 1200 90 {}
 N 1200 150 1200 240 {}
 N 1160 -120 1140 -120 {}
 N 1140 -120 1140 -40 {}
 N 1140 -40 1140 40 {}
 N 1140 40 1160 40 {}
-N 800 -40 1140 -40 {}
+N 800 -40 880 -40 {}
+N 880 -40 1140 -40 {}
 N 1200 -40 1340 -40 {}
 N 1340 -40 1340 -360 {}
 N 1340 -360 540 -360 {}
 N 540 -360 540 -40 {}
 N 1600 -300 1600 -230 {}
-N 1600 -170 1600 -150 {}
+N 1600 -170 1600 -160 {}
+N 1600 -160 1600 -150 {}
 N 1600 -90 1600 -40 {}
 N 1600 -40 1600 10 {}
-N 1600 70 1600 90 {}
+N 1600 70 1600 80 {}
+N 1600 80 1600 90 {}
 N 1600 150 1600 240 {}
 N 1560 -120 1540 -120 {}
 N 1540 -120 1540 40 {}
@@ -106,13 +114,24 @@ N 1960 -120 1940 -120 {}
 N 1940 -120 1940 -40 {}
 N 1940 -40 1940 40 {}
 N 1940 40 1960 40 {}
-N 1600 -40 1940 -40 {}
+N 1600 -40 1680 -40 {}
+N 1680 -40 1940 -40 {}
 N 2000 -40 2200 -40 {}
-C {devices/iopin.sym} 60 -300 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 60 240 0 1 {name=p2 lab=vss}
-C {devices/iopin.sym} 60 -500 0 1 {name=p3 lab=pb}
-C {devices/iopin.sym} 60 -460 0 1 {name=p4 lab=nb}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -200 0 0 {name=MIP1
+W=4
+L=12
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -200 0 0 {name=MIP2
 W=4
 L=12
 nf=1
@@ -168,26 +187,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 360 -200 0 0 {name=l1 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 360 120 0 0 {name=l2 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 400 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 -120 0 1 {name=l4 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 400 40 0 1 {name=l5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 400 120 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -200 0 0 {name=MIP2
-W=4
-L=12
-nf=1
-mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
 C {sky130_fd_pr/nfet_01v8.sym} 220 120 0 0 {name=MIN2
 W=4
 L=12
@@ -202,73 +201,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 200 -200 0 0 {name=l7 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 200 120 0 0 {name=l8 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 240 -200 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 240 120 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 60 -40 0 1 {name=p5 lab=in}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=MSP
-W=12
-L=1.5
-nf=2
-mult=1
-ad=1.68
-pd=12.56
-as=3.48
-ps=25.16
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 780 -120 0 0 {name=MSPW
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 780 40 0 0 {name=MSNW
-W=0.5
-L=0.5
-nf=1
-mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/nfet_01v8.sym} 780 120 0 0 {name=MSN
-W=32
-L=1.5
-nf=4
-mult=1
-ad=4.48
-pd=33.12
-as=6.88
-ps=49.72
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 760 -200 0 0 {name=l11 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 760 120 0 0 {name=l12 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 800 -200 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 -120 0 1 {name=l14 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 800 40 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 800 120 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -200 0 0 {name=MKP
 W=4
 L=12
@@ -325,12 +257,62 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -200 0 0 {name=l17 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1160 120 0 0 {name=l18 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1200 -200 0 1 {name=l19 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1200 -120 0 1 {name=l20 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1200 40 0 1 {name=l21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1200 120 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=MSP
+W=12
+L=1.5
+nf=2
+mult=1
+ad=1.68
+pd=12.56
+as=3.48
+ps=25.16
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -120 0 0 {name=MSPW
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 780 40 0 0 {name=MSNW
+W=0.5
+L=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 780 120 0 0 {name=MSN
+W=32
+L=1.5
+nf=4
+mult=1
+ad=4.48
+pd=33.12
+as=6.88
+ps=49.72
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -200 0 0 {name=MMP
 W=32
 L=1.5
@@ -387,12 +369,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1560 -200 0 0 {name=l23 sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 1560 120 0 0 {name=l24 sig_type=std_logic lab=nb}
-C {devices/lab_pin.sym} 1600 -200 0 1 {name=l25 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 -120 0 1 {name=l26 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1600 40 0 1 {name=l27 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1600 120 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -120 0 0 {name=MFP
 W=0.5
 L=1
@@ -421,6 +397,50 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {devices/iopin.sym} 60 -300 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 240 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 60 -500 0 1 {name=p3 lab=pb}
+C {devices/iopin.sym} 60 -460 0 1 {name=p4 lab=nb}
+C {devices/lab_pin.sym} 360 -200 0 0 {name=l1 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 360 120 0 0 {name=l2 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 400 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -120 0 1 {name=l4 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 40 0 1 {name=l5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 400 120 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 200 -200 0 0 {name=l7 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 200 120 0 0 {name=l8 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 240 -200 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 240 120 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 60 -40 0 1 {name=p5 lab=in}
+C {devices/lab_pin.sym} 760 -200 0 0 {name=l11 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 760 120 0 0 {name=l12 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 800 -200 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 -120 0 1 {name=l14 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 800 40 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 120 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1160 -200 0 0 {name=l17 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1160 120 0 0 {name=l18 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1200 -200 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 -120 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1200 40 0 1 {name=l21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1200 120 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1560 -200 0 0 {name=l23 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1560 120 0 0 {name=l24 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 1600 -200 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 -120 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1600 40 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1600 120 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -120 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2000 40 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {devices/iopin.sym} 2200 -40 0 0 {name=p6 lab=out}
+C {devices/lab_pin.sym} 400 -160 0 1 {name=l31 sig_type=std_logic lab=iu}
+C {devices/lab_pin.sym} 400 80 0 1 {name=l32 sig_type=std_logic lab=id}
+C {devices/lab_pin.sym} 800 -160 0 1 {name=l33 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 800 80 0 1 {name=l34 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1200 -160 0 1 {name=l35 sig_type=std_logic lab=ku}
+C {devices/lab_pin.sym} 1200 80 0 1 {name=l36 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1600 -160 0 1 {name=l37 sig_type=std_logic lab=mu}
+C {devices/lab_pin.sym} 1600 80 0 1 {name=l38 sig_type=std_logic lab=md}
+C {devices/lab_pin.sym} 480 -40 0 1 {name=l39 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 880 -40 0 1 {name=l40 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1680 -40 0 1 {name=l41 sig_type=std_logic lab=c}

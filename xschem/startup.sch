@@ -31,7 +31,8 @@ N 620 400 820 400 {}
 N 820 400 1020 400 {}
 N 1020 400 1220 400 {}
 N 1220 400 1400 400 {}
-N 320 -270 320 -250 {}
+N 320 -270 320 -260 {}
+N 320 -260 320 -250 {}
 N 280 -300 260 -300 {}
 N 280 -220 260 -220 {}
 N 260 -300 260 -220 {}
@@ -42,14 +43,16 @@ N 280 -60 260 -60 {}
 N 260 -60 260 -140 {}
 N 260 -140 260 -220 {}
 N 60 -140 260 -140 {}
-N 320 -30 320 80 {}
+N 320 -30 320 20 {}
+N 320 20 320 80 {}
 N 320 80 320 110 {}
 N 280 140 280 80 {}
 N 280 80 320 80 {}
 N 320 170 320 400 {}
 N 500 -400 500 -330 {}
 N 500 -270 500 -140 {}
-N 320 -140 500 -140 {}
+N 320 -140 400 -140 {}
+N 400 -140 500 -140 {}
 N 500 -140 560 -140 {}
 N 620 -400 620 -250 {}
 N 620 -190 620 -140 {}
@@ -75,7 +78,8 @@ N 960 -320 1400 -320 {}
 N 1020 -400 1020 -250 {}
 N 980 -220 960 -220 {}
 N 960 -220 960 -320 {}
-N 1020 -190 1020 120 {}
+N 1020 -190 1020 0 {}
+N 1020 0 1020 120 {}
 N 1020 120 1020 170 {}
 N 980 200 960 200 {}
 N 960 200 960 120 {}
@@ -87,8 +91,6 @@ N 1020 230 1020 400 {}
 N 1220 230 1220 400 {}
 N 1220 170 1220 60 {}
 N 1220 60 1400 60 {}
-C {devices/iopin.sym} 60 -400 0 1 {name=p1 lab=vdd}
-C {devices/iopin.sym} 60 400 0 1 {name=p2 lab=vss}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -300 0 0 {name=MD_1
 L=8
 W=0.84
@@ -145,11 +147,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/iopin.sym} 60 -140 0 1 {name=p3 lab=vg}
-C {devices/lab_pin.sym} 320 -300 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -220 0 1 {name=l2 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 320 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 320 140 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -300 2 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -220 0 0 {name=MI1
 L=8
@@ -207,12 +204,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -220 0 1 {name=l5 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 620 -60 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 820 -220 0 1 {name=l7 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 820 -60 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 1400 -140 0 0 {name=p4 lab=kick}
-C {devices/iopin.sym} 1400 -320 0 0 {name=p5 lab=kick_b}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -220 0 0 {name=MB1
 L=16
 W=0.84
@@ -255,7 +246,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {devices/iopin.sym} 60 -400 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 400 0 1 {name=p2 lab=vss}
+C {devices/iopin.sym} 60 -140 0 1 {name=p3 lab=vg}
+C {devices/lab_pin.sym} 320 -300 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -220 0 1 {name=l2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -60 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 140 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -220 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 620 -60 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 820 -60 0 1 {name=l8 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 1400 -140 0 0 {name=p4 lab=kick}
+C {devices/iopin.sym} 1400 -320 0 0 {name=p5 lab=kick_b}
 C {devices/iopin.sym} 1400 60 0 0 {name=p6 lab=gate}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 -260 0 1 {name=l12 sig_type=std_logic lab=sense1}
+C {devices/lab_pin.sym} 400 -140 0 1 {name=l13 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 320 20 0 1 {name=l14 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l15 sig_type=std_logic lab=bias}
