@@ -1,6 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/netlist_diff.tcl BEFORE.spice AFTER.spice
-# Exits 1 when the two subcircuits differ in any device, port order or connection.
+# usage: tclsh scripts/netlist_diff.tcl BEFORE.spice AFTER.spice (exits 1 on any difference)
 
 # READ ONE NETLIST
 # Every subcircuit in the file is read. An internal net is renamed after the
