@@ -10,7 +10,7 @@
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(xdut.vg)
+save v(out) v(vdd) v(xdut.vg) v(xdut.tap)
 let time_ms = 0
 foreach trim 0 63
   alterparam code = $trim
@@ -32,17 +32,31 @@ foreach trim 0 63
     let settled = settled_high
   end
 
-  * FIRST FULL-RAIL EDGE AFTER THAT
-  * A run with no such edge keeps the end time, a lower bound that fails the row.
+  * FIRST RING EDGE
+  * The buffer holds out low while kick is asserted, and an output edge
+  * counts only once the tap has moved. A run whose tap never crosses keeps
+  * the end time.
   let half = 0.5*vsupply
+  let tap_edge = time[length(time)-1]
+  meas tran tap_edge when v(xdut.tap)=$&half cross=1
+  let start = settled
+  if tap_edge > start
+    let start = tap_edge
+  end
+
+  * FIRST FULL-RAIL EDGE AFTER BOTH
+  * A run with no such edge keeps the end time, a lower bound that fails the row.
   let edge = time[length(time)-1]
-  meas tran edge when v(out)=$&half cross=1 td=$&settled
+  meas tran edge when v(out)=$&half cross=1 td=$&start
   let start_ms = 1e3*(edge - 1m)
-  echo "code $trim: clamp settled at $&settled s, first edge at $&edge s"
+  echo "code $trim: clamp settled at $&settled s, first tap edge at $&tap_edge s, first edge at $&edge s"
   if start_ms > time_ms
     let time_ms = start_ms
   end
 end
 echo "time_ms = $&time_ms"
+
+* ngspice -b runs the .tran line again after this block unless it quits here
+quit
 .endc
 .end

@@ -10,7 +10,7 @@ xstart  vdd vss gate vg kick kick_b startup
 
 * OSCILLATOR AND OUTPUT
 xring   vdd vss nb pb kick kick_b tap ring
-xbuffer vdd vss tap out nb pb schmitt_buffer
+xbuffer vdd vss tap out nb pb kick_b schmitt_buffer
 
 * ESTIMATED WIRE LOADS
 * Metal 1 and 2 at about 0.1 fF/um over the routes of a compact floorplan.

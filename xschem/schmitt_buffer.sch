@@ -5,6 +5,11 @@ V {}
 S {}
 E {}
 T {SCHMITT BUFFER} 60 -640 0 0 0.6 0.6 {}
+T {MHC: holds c high, so out low, while kick_b is low at power-up,
+when nb and pb carry almost nothing and c is not driven.
+W=0.5 L=3 like the kick pull-ups of the ring. It sources
+microamperes against the 7.3 nA of MMN, and its GIDL is
+0.18 pA at ff, 70 C once released.} 1700 -520 0 0 0.25 0.25 {}
 T {MIP1, MIP2: two pb copies against one in the keeper,
 so the input stage always overrides it, 2 x 89 pA at code 32.
 MIN1, MIN2: two nb copies against one in the keeper.
@@ -31,7 +36,8 @@ N 240 -300 400 -300 {}
 N 400 -300 800 -300 {}
 N 800 -300 1200 -300 {}
 N 1200 -300 1600 -300 {}
-N 1600 -300 2000 -300 {}
+N 1600 -300 1760 -300 {}
+N 1760 -300 2000 -300 {}
 N 2000 -300 2200 -300 {}
 N 60 240 240 240 {}
 N 240 240 400 240 {}
@@ -115,8 +121,11 @@ N 1940 -120 1940 -40 {}
 N 1940 -40 1940 40 {}
 N 1940 40 1960 40 {}
 N 1600 -40 1680 -40 {}
-N 1680 -40 1940 -40 {}
+N 1680 -40 1760 -40 {}
+N 1760 -40 1940 -40 {}
 N 2000 -40 2200 -40 {}
+N 1760 -300 1760 -150 {}
+N 1760 -90 1760 -40 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -200 0 0 {name=MIP1
 W=4
 L=12
@@ -397,10 +406,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -120 0 0 {name=MHC
+W=0.5
+L=3
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
 C {devices/iopin.sym} 60 -300 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 60 240 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 60 -500 0 1 {name=p3 lab=pb}
 C {devices/iopin.sym} 60 -460 0 1 {name=p4 lab=nb}
+C {devices/iopin.sym} 60 -420 0 1 {name=p5 lab=kick_b}
 C {devices/lab_pin.sym} 360 -200 0 0 {name=l1 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 360 120 0 0 {name=l2 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 400 -200 0 1 {name=l3 sig_type=std_logic lab=vdd}
@@ -411,7 +434,7 @@ C {devices/lab_pin.sym} 200 -200 0 0 {name=l7 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 200 120 0 0 {name=l8 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 240 -200 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 240 120 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 60 -40 0 1 {name=p5 lab=in}
+C {devices/iopin.sym} 60 -40 0 1 {name=p6 lab=in}
 C {devices/lab_pin.sym} 760 -200 0 0 {name=l11 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 760 120 0 0 {name=l12 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 800 -200 0 1 {name=l13 sig_type=std_logic lab=vdd}
@@ -432,15 +455,17 @@ C {devices/lab_pin.sym} 1600 40 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1600 120 0 1 {name=l28 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2000 -120 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2000 40 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 2200 -40 0 0 {name=p6 lab=out}
-C {devices/lab_pin.sym} 400 -160 0 1 {name=l31 sig_type=std_logic lab=iu}
-C {devices/lab_pin.sym} 400 80 0 1 {name=l32 sig_type=std_logic lab=id}
-C {devices/lab_pin.sym} 800 -160 0 1 {name=l33 sig_type=std_logic lab=su}
-C {devices/lab_pin.sym} 800 80 0 1 {name=l34 sig_type=std_logic lab=sd}
-C {devices/lab_pin.sym} 1200 -160 0 1 {name=l35 sig_type=std_logic lab=ku}
-C {devices/lab_pin.sym} 1200 80 0 1 {name=l36 sig_type=std_logic lab=kd}
-C {devices/lab_pin.sym} 1600 -160 0 1 {name=l37 sig_type=std_logic lab=mu}
-C {devices/lab_pin.sym} 1600 80 0 1 {name=l38 sig_type=std_logic lab=md}
-C {devices/lab_pin.sym} 480 -40 0 1 {name=l39 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 880 -40 0 1 {name=l40 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 1680 -40 0 1 {name=l41 sig_type=std_logic lab=c}
+C {devices/iopin.sym} 2200 -40 0 0 {name=p7 lab=out}
+C {devices/lab_pin.sym} 1720 -120 0 0 {name=l31 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 1760 -120 0 1 {name=l32 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 400 -160 0 1 {name=l33 sig_type=std_logic lab=iu}
+C {devices/lab_pin.sym} 400 80 0 1 {name=l34 sig_type=std_logic lab=id}
+C {devices/lab_pin.sym} 800 -160 0 1 {name=l35 sig_type=std_logic lab=su}
+C {devices/lab_pin.sym} 800 80 0 1 {name=l36 sig_type=std_logic lab=sd}
+C {devices/lab_pin.sym} 1200 -160 0 1 {name=l37 sig_type=std_logic lab=ku}
+C {devices/lab_pin.sym} 1200 80 0 1 {name=l38 sig_type=std_logic lab=kd}
+C {devices/lab_pin.sym} 1600 -160 0 1 {name=l39 sig_type=std_logic lab=mu}
+C {devices/lab_pin.sym} 1600 80 0 1 {name=l40 sig_type=std_logic lab=md}
+C {devices/lab_pin.sym} 480 -40 0 1 {name=l41 sig_type=std_logic lab=a}
+C {devices/lab_pin.sym} 880 -40 0 1 {name=l42 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1680 -40 0 1 {name=l43 sig_type=std_logic lab=c}
