@@ -9,7 +9,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-GENERATED := build/generated/gidl_source.sch build/generated/clamp_ota.sch build/generated/ring.sch
+GENERATED := build/generated/gidl_source.sch build/generated/ring.sch
 
 netlists: $(NETLISTS) $(GENERATED) layout
 
@@ -36,8 +36,9 @@ doc/mirror_layout.png: build/layout/mirror.gds scripts/layout_png.py
 doc/gidl_source_layout.png: build/layout/gidl_source.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# xschem exits 1 without a netlist when HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+# Every sheet is a prerequisite because a parent netlist holds its children.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) --netlist_filename $(@F) $<
 	@grep -qi '^\.subckt $*' $@ || { echo "$@: no .subckt $* line"; rm -f $@; exit 1; }
@@ -48,13 +49,9 @@ build/generated/gidl_source.sch: scripts/gidl_source.tcl
 	@mkdir -p $(@D)
 	tclsh $< > $@
 
-build/generated/clamp_ota.sch: scripts/clamp_sheets.py scripts/sheet.py
+build/generated/ring.sch: scripts/ring.tcl
 	@mkdir -p $(@D)
-	python3 scripts/clamp_sheets.py $(@D)
-
-build/generated/ring.sch: scripts/ring_sheets.py
-	@mkdir -p $(@D)
-	python3 scripts/ring_sheets.py $(@D)
+	tclsh $< > $@
 
 unit:
 	$(MAKE) -C benches/unit
