@@ -173,3 +173,69 @@ The last row is the reference. Gear with ``trtol=0.2`` agrees with it within
 The edges are measured with ``trig`` and ``targ``, which return the
 difference itself. The CPU times were taken with several runs side by side.
 
+
+Junctions of the drawn array
+----------------------------
+
+Magic's netlist of the drawn array put the junction area and perimeter of
+each ``sd`` node on one finger and counted every gate edge as isolation
+sidewall: the fixed group carried 173.6 um of sidewall against 79.9 um drawn,
+and trim5 169.4 um against 77.1 um. At ff_hot this drew 31.4% more current per
+unit than the schematic, while at 27 C the error stayed under 0.5%. The drawn
+cells therefore sign off on ``build/layout/gidl_source.spice``, which
+``scripts/finger_junctions.tcl`` writes from Magic's netlist with each
+finger's own junction, and ``tests/junctions.tcl`` checks the sidewall per
+``sd`` node against the drawn fingers.
+
+The first rows ended each segment of a group with a finger whose outer
+diffusion was not shared, so every segment end carried the junction twice.
+The array then drew 5.1% more per unit than the schematic at ff_hot. Dropping
+the end fingers brought this to 2.9%, and cutting the segments from 29 to 15
+(each group in as few segments as its centroid allows) to 1.84%
+(``signoff sim signoff/badgiro_core.toml array_current --corner ff_hot``,
+extracted array).
+
+Array current bench
+-------------------
+
+The first array current bench found its operating point with ``optran``,
+and the currents per unit it gave were wrong (its figures were not kept). With
+a plain ``op`` the extracted array gives 1.3862, 1.3859 and 1.3859 pA per unit
+at codes 0, 32 and 63 at tt, against the schematic's 1.3861, 1.3858 and
+1.3857 pA, so the bench uses it.
+
+Extraction order
+----------------
+
+``signoff extract`` reads the whole configuration, and the ``extracted`` key
+of the array named a file that the extraction itself was to produce, so the
+first extraction failed on a clean tree. The Makefile runs it with
+``-D array_netlist=`` and ``--out build/layout/extract`` and then writes the
+netlist with each finger's junction.
+
+Output pulse at power-up
+------------------------
+
+At ss_cold with the 1 ms supply ramp, ``out`` gave one high pulse from 3.5 to
+7.0 ms before the ring tap had moved, because ``nb`` and ``pb`` carried almost
+nothing and the buffer's middle node ``c`` was not driven. The startup bench
+read the end of that pulse as the first edge. A pfet_01v8 W=0.5 L=3 (MHC)
+now holds ``c`` high, so ``out`` low, while ``kick_b`` is low, and the startup
+bench takes the first output edge after both the clamp settling and the first
+tap crossing.
+
+Sheets redrawn with wires
+-------------------------
+
+The five irregular sheets (``clamp_ota``, ``mirror``, ``startup``,
+``ring_stage``, ``schmitt_buffer``) had been grids of devices and net labels
+written by Python sheet writers. They were redrawn as wired schematics and
+the writers removed; ``scripts/ring.tcl`` types out the ring. The former
+internal net names and device order were kept, and a parent netlist is built
+again when a child sheet changes. ``tclsh scripts/netlist_diff.tcl``, which
+sorts the devices and names each internal net by the terminals it joins,
+compared the netlists built before the redraw with those built after it:
+every sheet gave the same devices, except ``gidl_source``, whose n-well diode
+had moved to ``spice/gidl_well.spice`` in the meantime (compared again after
+the merge: same). The merged tree differs from the tree before the merge only
+in the buffer's MHC device and its ``kick_b`` port.

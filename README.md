@@ -108,7 +108,7 @@ at the corners beyond CI's three (`doc/crossings.rst`).
 
 | folder | contents |
 | --- | --- |
-| xschem/ | leaf schematics and symbols; every sheet but the unit's is written by a script in `scripts/` |
+| xschem/ | leaf schematics and symbols, drawn and edited as sheets; the regular `gidl_source` and `ring` sheets are typed out by `scripts/gidl_source.tcl` and `scripts/ring.tcl` |
 | layout/ | Magic Tcl scripts that draw the cells from the kit's devices (`make layout`) |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
