@@ -239,3 +239,16 @@ every sheet gave the same devices, except ``gidl_source``, whose n-well diode
 had moved to ``spice/gidl_well.spice`` in the meantime (compared again after
 the merge: same). The merged tree differs from the tree before the merge only
 in the buffer's MHC device and its ``kick_b`` port.
+
+Mirror copy at low supply and 70 C
+----------------------------------
+
+At the ff_hot_low crossing (ff, 70 C, 1.62 V) the drawn mirror copied
+1.003% high at 177 pA, against the project's 1% ``mirror_ratio`` limit
+(``make crossings``, extracted mirror). The pass stack has only vdd - vref,
+0.17 V, from source to drain there, against about 1.4 V on the copy stack,
+whose drain sits at ``nb`` (0.15 to 0.21 V). At 1.98 V the same mirror copies
+within 0.235%. Not fixed: a cascode that gives the copy the pass stack's
+drain voltage would change the drawn mirror, and the whole circuit meets
+every row at that crossing. The case is listed in ``signoff/pending``
+(``doc/crossings.rst``).

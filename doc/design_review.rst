@@ -4,8 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. They worked cases by hand from the kit's model
 cards and the ngspice BSIM4 source, and ran no simulation. A second reading of
-the plan added cases R-1 to R-3. Each case below names the test or run that
-covers it and its result in the last ``signoff run``.
+the plan added cases R-1 to R-3. In a second round, one reviewer read the
+revised plan, the schematics, the benches and the tool sources, and cases
+DR-12, DR-17 and DR-18 come from logs and runs. Each case below names the
+test or run that covers it and its result in the last ``signoff run`` of
+each configuration (extracted array and mirror, the other blocks from their
+schematics).
 
 .. list-table::
    :header-rows: 1
@@ -33,20 +37,21 @@ covers it and its result in the last ``signoff run``.
      - Geometry chosen by simulation: four W=0.42 L=0.2 fingers with shared
        diffusions, junction share at 70 C printed.
      - ``make unit``, trim_tempco row
-     - junction share 9.7% at tt, 12.9% at ff (over target); trim_tempco met, 13.1%
+     - junction share at 70 C on the extracted array 10.9% (tt process),
+       14.5% (ff); trim_tempco met, 15.4% worst (ff_hot)
    * - DR-3
      - VG cannot be the dominant pole of the clamp.
      - high
      - The pass gate is the dominant node, VG has no added capacitor.
      - loop bench, clamp_stability row
-     - met, 56.8 deg worst (ff_hot)
+     - met, 52.07 deg worst (ff_hot)
    * - DR-4
      - At 1.62 V a standard-threshold pass device pushes its gate below the
        OTA tail node.
      - high
      - Pass device and copy in pfet_01v8_lvt, long narrow input pair.
      - loop bench prints ``headroom_mv``, supply and function_corners rows
-     - headroom 128 mV worst (ff_hot); supply rows met
+     - headroom 129.5 mV worst (ff_hot); supply rows met
    * - DR-5
      - A starved stage trips near device turn-on, so a 1 pF load gives
        6.5 Hz at code 32.
@@ -54,14 +59,14 @@ covers it and its result in the last ``signoff run``.
      - Load sized from T = 9 C (2 VDD - Vtrip,n - Vtrip,p) / I with measured
        trips and current.
      - function_typical row, supply bench
-     - met, 11.21 Hz at tt; trips 0.31 V and vdd - 0.61 V
+     - met, 11.19 Hz at tt; trips 0.31 V and vdd - 0.61 V
    * - DR-6
      - An unstarved inverter behind the starved Schmitt trigger conducts for
        microseconds on every edge.
      - medium
      - Middle inverter limited to about 10 nA from ``nb``.
      - osc bench prints ``edge_us`` and ``load_na``, power row
-     - middle inverter limited to 5 to 7 nA; power met, 1.13 nW
+     - middle inverter limited to 5 to 7 nA; power met, 1.127 nW
    * - DR-7
      - At its operating point the ring can sit balanced and take seconds to
        start.
@@ -69,20 +74,21 @@ covers it and its result in the last ``signoff run``.
      - Startup holds the ring nodes in a fixed pattern until VG is up; runs
        start from the supply ramp and measure after the second period.
      - startup row at codes 0 and 63, mismatch row
-     - met, 131 ms worst; 30 of 30 samples oscillate
+     - met, 125.1 ms worst (ff_hot); 30 of 30 samples oscillate
    * - DR-8
      - The first planted faults did not fail any row.
      - medium
      - Faults are a PMOS starve gate tied to vdd and the trim5 group wired to
        the trim4 pin.
-     - the two ``[[fault]]`` entries
-     - both faults caught in the last run
+     - the two ``[[fault]]`` entries of ``signoff/badgiro.toml`` and the
+       layout fault of DR-13
+     - all three faults caught in the last runs
    * - DR-9
      - OTA offset moves the array current about 1% per mV.
      - medium
      - At least 65 um2 per input and load device.
      - mismatch row, 30 samples at tt
-     - met, sigma/mean 0.044
+     - met, sigma/mean 0.045
    * - DR-10
      - Process moves the unit current, so code 32 cannot sit exactly on
        10 Hz at tt.
@@ -91,33 +97,110 @@ covers it and its result in the last ``signoff run``.
        rises at ss and falls at ff, the reverse of the hand estimate, and the
        kit draws no mismatch on it (its toxe mismatch term is commented out).
      - trim bench at every process corner, trim_accuracy row
-     - met, codes 25 (tt), 10 (ss) and 47 (ff), error 0.46% worst
+     - met, codes 25 (tt), 11 (ss) and 47 (ff), error 0.98% worst (ss_cold)
    * - DR-11
      - The OTA slews the gate capacitor slowly, so a start-up that slams the
        gate to ground takes hundreds of milliseconds to recover.
      - medium
      - Startup pulls the gate through a weak device.
      - startup row
-     - met, 131 ms worst
+     - met, 125.1 ms worst
    * - R-1
      - The array's n-well to substrate leakage flows from VG through the
        pass device and is absent from every netlist.
      - medium
-     - The kit's n-well diode, with the array's well area and perimeter, is
-       in the gidl_source schematic.
-     - trim_tempco row
-     - diode in; 0.57 pA at 70 C, 1.2% of code 0 at tt
+     - The kit's n-well diode, with the drawn well's area and perimeter, is
+       in ``spice/gidl_well.spice`` (DR-16).
+     - ``make unit``, trim_tempco row
+     - diode in; 1.11 pA at 70 C, 2.2% of code 0 at tt (``make unit``)
    * - R-2
      - A fast supply step strands a gate capacitor returned to vss and stops
        the timer for seconds.
      - high
      - The gate capacitor returns to vdd.
      - step bench, supply_step row
-     - met, 6.3 ms worst
+     - met, 6.9 ms worst
    * - R-3
      - A restart after a brief supply dip can leave three edges in the ring.
      - high
      - While VG is low, startup forces all nine ring nodes into one
        alternating pattern.
      - dip bench, restart_low and restart_high rows
-     - met, ratios 1.000 to 1.003
+     - met, ratios 0.9999 to 1.022
+   * - DR-12
+     - The output edge lasts about 20 ns, but the osc bench printed an edge
+       of 160 us, one 200 us step, so the buffer's crowbar charge, the hd
+       load's share of power and any short pulse were not resolved; with
+       the default integrator a false double edge on ``out`` was read as half
+       a period.
+     - medium
+     - Gear integration with ``trtol=0.2`` in every whole-circuit bench,
+       chosen against a reference run with steps of at most 0.5 us around
+       three edges (design notes, "Output edges in the simulator"); the
+       edges bench counts output edges against ring tap edges.
+     - edges bench, output_edges row; osc bench ``edge_us``
+     - false edges 0 at every corner (16 crossings over eight periods);
+       ``edge_us`` 0.057 (tt), 0.012 (ss_cold), 0.19 (ff_hot); the
+       reference run agreed on power within 0.13%
+   * - DR-13
+     - A dummy cut from ``vg`` cannot fail LVS, because signoff drops every
+       MOS whose drain, gate and source share one net.
+     - high
+     - The layout fault straps one fixed unit to the trim0 line.
+     - ``fixed_unit_on_trim0`` fault in ``signoff/badgiro_core.toml``
+     - caught: the fault fails lvs
+   * - DR-14
+     - Magic lumps the junction area and perimeter of a node whose fingers
+       have source and drain tied onto one finger and counts every gate
+       edge as sidewall, tripling the 70 C junction current.
+     - high
+     - One row was extracted first and showed the lump. The drawn array
+       signs off on ``build/layout/gidl_source.spice``, written by
+       ``scripts/finger_junctions.tcl`` with each finger's own junction and
+       Magic's capacitance.
+     - ``tests/junctions.tcl`` (sidewall per ``sd`` node against 0.56 um a
+       finger); array_current row; trim_tempco row
+     - 20 of 20 junction cases pass; extracted current per unit within
+       0.031% (tt), 0.014% (ss_cold) and 1.84% (ff_hot) of the schematic's;
+       trim_tempco met, 15.4% worst (ff_hot)
+   * - DR-15
+     - A model 4.5% low inside model_agreement picks a code at ff whose
+       neighbours all miss 3%.
+     - medium
+     - The transistors step on from the model's code until the error
+       changes sign and take the nearer code of the pair.
+     - trim search cases at 1.045 and 0.955 times the model sweep
+     - open: the model is not built yet (``model_veriloga`` in
+       ``signoff/pending``)
+   * - DR-16
+     - With the n-well diode out of the drawn array, the clamp benches saw
+       no well diode while the top level did, and the well capacitance
+       would be counted twice.
+     - medium
+     - ``spice/gidl_well.spice`` holds the diode with the well area and
+       perimeter that the layout script reports, and the top level, the
+       loop bench and the step bench include it. The well's capacitance to
+       substrate is counted once, by the diode; the finger netlist takes
+       Magic's copy (108.2 fF) off ``vg``.
+     - loop bench at ff_hot on the extracted array, clamp_stability row
+     - met, 52.07 deg at code 63 and 54.59 deg at code 0 (ff_hot,
+       extracted array and mirror); headroom 129.5 mV
+   * - DR-17
+     - At ss_cold ``out`` gave one high pulse before the ring moved, and
+       the startup bench read its end as the first edge.
+     - medium
+     - A pfet_01v8 W=0.5 L=3 (MHC) holds the buffer's middle node high, so
+       ``out`` low, while ``kick_b`` is low; the startup bench takes the
+       first output edge after a ring tap edge.
+     - startup bench at every corner, startup row
+     - ``out`` stays low until the ring runs; startup met, 125.1 ms worst
+       (ff_hot), 97.7 ms at tt (code 0 first edge at 98.7 ms, code 63 at
+       34.6 ms)
+   * - DR-18
+     - ngspice in batch mode ran each deck's ``.tran`` again after its
+       ``.control`` block, so every osc and startup run simulated twice.
+     - medium
+     - Every control block ends with ``quit``.
+     - one "Initial Transient Solution" pass in each log; CI wall time
+     - one pass in each osc log (two in each startup log, one for each
+       code); CI wall time 27 min before, @CI@ after

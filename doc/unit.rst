@@ -356,22 +356,22 @@ centroid at the centre.
   out the row lengths.
 - The switches sit below the well, each pair in its own p-tap ring.
 
-.. list-table:: n-well diode current at 1.45 V (make unit, schematic, with the 433 um2 and 89 um well of an earlier floorplan estimate)
+.. list-table:: n-well diode current at 1.45 V (make unit, spice/gidl_well.spice with the drawn well of 901.5 um2 and 135.1 um, gmin's share taken off)
    :header-rows: 1
    :widths: 20 20 60
 
    * - Temp
      - Current
-     - Share of the array at code 0, tt
+     - Share of the schematic array at code 0, tt
    * - 0 C
-     - 0.013 fA
+     - 0.027 fA
      - below 0.01%
    * - 27 C
-     - 1.4 fA
+     - 2.8 fA
      - below 0.01%
    * - 70 C
-     - 573 fA
-     - 1.2%
+     - 1106 fA
+     - 2.2% (2.9% at ff)
 
 The diode model has no process corner, so the figures hold at tt, ss and ff.
 

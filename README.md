@@ -43,40 +43,57 @@ for as long as the supply is up.
 
 ## Results
 
-All figures come from ngspice on the schematics (no layout is drawn yet),
-in the `signoff run signoff/badgiro.toml` made by `bash .ci/run` in a clean clone on 2026-12-25,
-whose verdict was SIGNOFF OPEN with only model_agreement open. "Worst" is the
-worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C,
-1.98 V). Three rows of the specification ask for the extracted core, and they
-are met here on the schematic only.
+The figures below come from `signoff run signoff/badgiro.toml` and
+`signoff run signoff/badgiro_core.toml`, run in the working tree on 2026-12-25
+with `-j 6` and `-j 2` side by side on one 8-core machine. The first ended
+SIGNOFF OPEN with only model_agreement open, the second SIGNOFF PASS.
+"Worst" is the worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and
+ff_hot (70 C, 1.98 V).
+
+Every bench of the whole circuit simulates the drawn array and mirror from
+their extracted netlists (the array with each finger's own junction, see
+`doc/unit.rst`) and the other blocks (clamp OTA, startup, ring, Schmitt
+buffer and the hd load) from their schematics, which are not drawn yet.
+signoff therefore labels every row "met on the schematic"; the source column
+says which drawn cells a figure includes.
 
 | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- |
-| function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.21 Hz | tt | schematic |
-| function_corners, f at code 32 | 6.7 to 20 Hz | 8.07 Hz (18.23 Hz at ss_cold) | ff_hot | schematic |
-| trim_accuracy, error at the chosen code | at most 3% | 0.46% (codes 25, 10, 47) | ff_hot | schematic, extracted asked |
-| trim_tempco, drift over 0 to 70 C | at most 25% | 13.1% | ff_hot | schematic, extracted asked |
-| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.880 | ss_cold | schematic |
-| supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.169 | ss_cold | schematic |
-| supply_stretch (stretch) | at most 10% | 16.4%, missed | tt | schematic |
-| output_swing | at least 98% | 100% | tt | schematic |
-| output_duty | 40 to 60% | 50.9% | tt | schematic |
-| power, code 32 with the hd load | at most 20 nW | 1.13 nW | tt | schematic, extracted asked |
-| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.044 | tt | schematic |
+| function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.19 Hz | tt | extracted array and mirror, other blocks schematic |
+| function_corners, f at code 32 | 6.7 to 20 Hz | 8.21 Hz (18.11 Hz at ss_cold) | ff_hot | extracted array and mirror, other blocks schematic |
+| trim_accuracy, error at the chosen code | at most 3% | 0.98% (codes 25, 11, 47) | ss_cold | extracted array and mirror, other blocks schematic |
+| trim_tempco, drift over 0 to 70 C | at most 25% | 15.4% | ff_hot | extracted array and mirror, other blocks schematic |
+| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.880 | ss_cold | extracted array and mirror, other blocks schematic |
+| supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.168 | ss_cold | extracted array and mirror, other blocks schematic |
+| supply_stretch (stretch) | at most 10% | 16.5%, missed | tt | extracted array and mirror, other blocks schematic |
+| output_swing | at least 98% | 100.0% | tt | extracted array and mirror, other blocks schematic |
+| output_duty | 40 to 60% | 50.8% | ss_cold | extracted array and mirror, other blocks schematic |
+| power, code 32 with the hd load | at most 20 nW | 1.127 nW | tt | extracted array and mirror, other blocks schematic |
+| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.045 | tt | extracted array and mirror (no mismatch drawn on the kit's GIDL), other blocks schematic |
 | model_agreement | at most 5% | not built | | open in `signoff/pending` |
-| clamp_stability, phase margin | at least 45 deg | 56.8 deg | ff_hot | schematic |
-| startup, codes 0 and 63 | at most 300 ms | 131 ms | ff_hot | schematic |
-| leakage_ratio at 70 C | at least 10 | 73 | ff_hot | schematic |
-| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 1.000 and 1.003 | tt, ff_hot | schematic |
-| supply_step (own row), vg recovery | at most 100 ms | 6.3 ms | ff_hot | schematic |
+| clamp_stability, phase margin | at least 45 deg | 52.07 deg | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
+| startup, codes 0 and 63 | at most 300 ms | 125.1 ms | ff_hot | extracted array and mirror, other blocks schematic |
+| leakage_ratio at 70 C | at least 10 | 73.4 | ff_hot | ring stage schematic |
+| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 0.9999 and 1.022 | ss_cold, tt | extracted array and mirror, other blocks schematic |
+| supply_step (own row), vg recovery | at most 100 ms | 6.9 ms | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
+| output_edges (own row), false output edges over eight periods | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
+| array_current (own row, core), current per unit at codes 0, 32 and 63 against the schematic's | at most 2% | 1.84% | ff_hot | extracted array |
+| mirror_ratio (own row, core), I(nb)/I(vg) | at most 1% | 0.64% | ss_cold | extracted mirror |
 
-Both planted faults were caught. The osc bench at tt also printed an edge of
-160 us at the hd input and 0.9 pA of average current in the hd load; the edge
-figure is limited by the simulator's time step and is not a row.
+DRC and LVS of the drawn array and mirror are clean, and all three planted
+faults were caught: the trim5 group on the trim4 pin (function_typical), a
+PMOS starve gate on vdd (startup) and one fixed unit strapped to the trim0
+line (lvs). The osc bench at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and
+an edge of 0.057 us (10 to 90% at the hd input, the slower of rise and fall),
+with 1.3 pA of average current in the hd load.
 
-One whole-circuit run costs about 170 s of CPU for each second of simulated
-time (the osc bench at tt stopped at its fourth rising edge, 0.28 s, after 48 s).
-The whole `signoff run` took about 14 minutes on 8 cores, and `.ci/run` about 16.
+The trim bench took 414 s (tt), 412 s (ss_cold) and 435 s (ff_hot) of wall
+time in that run. The whole `signoff run signoff/badgiro.toml` took 16.6
+minutes, and `.ci/run` on a clean clone @CIRUN@.
+
+The drawn cells and their pictures: `doc/gidl_source_layout.png`,
+`doc/mirror_layout.png`. The crossings of the specification's ranges beyond
+CI's three corners are in `doc/crossings.rst`.
 
 ## Tools and set-up
 
@@ -102,7 +119,8 @@ The trim bench prints each code's frequency as its run ends.
 
 `make test` is the test command. `make unit` runs the unit characterisation
 (`doc/unit.rst`), and `make crossings` runs the shortest bench of each block
-at the corners beyond CI's three (`doc/crossings.rst`).
+at the corners beyond CI's three (`doc/crossings.rst`), four at a time
+(`CROSSING_JOBS=N` sets how many).
 
 ## Layout of the repository
 
@@ -115,4 +133,4 @@ at the corners beyond CI's three (`doc/crossings.rst`).
 | scripts/ | trim search, oscillator runner, the generators of the schematics |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | trim search tests, their cases, planted faults |
-| doc/ | unit characterisation, design review, design notes |
+| doc/ | unit characterisation, crossings, design review, design notes, layout pictures |
