@@ -4,33 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts trim.tcl]
 set cases [file join $here cases]
 
-set passed 0
-set failed 0
-
-proc expect {name script expected} {
-    global passed failed
-    if {[catch {uplevel #0 $script} result]} {
-        set result "error: $result"
-    }
-    if {$result eq $expected} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: got '$result', expected '$expected'"
-    }
-}
-
-proc expect_error {name script pattern} {
-    global passed failed
-    if {[catch {uplevel #0 $script} result] && [string match $pattern $result]} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: got '$result', expected an error like '$pattern'"
-    }
-}
+source [file join $here expect.tcl]
 
 # A transistor run stands in as a lookup in a sweep file, and counts its calls.
 proc lookup {sweep code} {

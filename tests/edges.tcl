@@ -3,8 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
-set passed 0
-set failed 0
+source [file join $here expect.tcl]
 
 proc slurp {path} {
     set channel [open $path]
@@ -61,20 +60,6 @@ proc count {tap out} {
         error "no edge count"
     }
     return [list $crossings $false_edges]
-}
-
-proc expect {name script expected} {
-    global passed failed
-    if {[catch {uplevel #0 $script} result]} {
-        set result "error: $result"
-    }
-    if {$result eq $expected} {
-        incr passed
-        puts "ok   $name"
-    } else {
-        incr failed
-        puts "FAIL $name: got '$result', expected '$expected'"
-    }
 }
 
 # Output edges 2 ms after each tap edge.
