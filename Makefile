@@ -76,7 +76,8 @@ crossings: netlists
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
 
-tcltest:
+# The junction tests read the extracted array, so the netlists come first.
+tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
 

@@ -252,3 +252,11 @@ within 0.235%. Not fixed: a cascode that gives the copy the pass stack's
 drain voltage would change the drawn mirror, and the whole circuit meets
 every row at that crossing. The case is listed in ``signoff/pending``
 (``doc/crossings.rst``).
+
+Tests on a clean tree
+---------------------
+
+``.ci/run`` on a clean clone failed in ``make tcltest``: the junction tests
+read ``build/layout/gidl_source.spice`` and ``build/extracted/gidl_source.spice``,
+which only ``make netlists`` writes, and a working tree with an old build had
+hidden it. ``tcltest`` now depends on ``netlists``.
