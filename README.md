@@ -44,9 +44,9 @@ for as long as the supply is up.
 ## Results
 
 The figures below come from `signoff run signoff/badgiro.toml` and
-`signoff run signoff/badgiro_core.toml`, run in the working tree on 2026-12-25
-with `-j 6` and `-j 2` side by side on one 8-core machine. The first ended
-SIGNOFF OPEN with only model_agreement open, the second SIGNOFF PASS.
+`signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a clean
+clone with an empty HOME on 2026-12-25, on one 8-core machine. The first
+ended SIGNOFF OPEN with only model_agreement open, the second SIGNOFF PASS.
 "Worst" is the worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and
 ff_hot (70 C, 1.98 V).
 
@@ -54,8 +54,9 @@ Every bench of the whole circuit simulates the drawn array and mirror from
 their extracted netlists (the array with each finger's own junction, see
 `doc/unit.rst`) and the other blocks (clamp OTA, startup, ring, Schmitt
 buffer and the hd load) from their schematics, which are not drawn yet.
-signoff therefore labels every row "met on the schematic"; the source column
-says which drawn cells a figure includes.
+signoff labels these rows "met on the schematic", and notes each block that
+it simulated with no layout; the source column says which drawn cells a
+figure includes.
 
 | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- |
@@ -87,9 +88,10 @@ line (lvs). The osc bench at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and
 an edge of 0.057 us (10 to 90% at the hd input, the slower of rise and fall),
 with 1.3 pA of average current in the hd load.
 
-The trim bench took 414 s (tt), 412 s (ss_cold) and 435 s (ff_hot) of wall
-time in that run. The whole `signoff run signoff/badgiro.toml` took 16.6
-minutes, and `.ci/run` on a clean clone @CIRUN@.
+In that run the trim bench took 480 s (tt), 479 s (ss_cold) and 524 s
+(ff_hot) of wall time, and `.ci/run` took 953 s (15.9 minutes) from the
+package install to the printed pending list, against 27 minutes before every
+deck ran its transient once.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
