@@ -45,11 +45,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) xschem/
 
 # GENERATED SCHEMATICS
 # Written again under build/ so that signoff can compare them with the committed sheets.
-build/generated/gidl_source.sch: scripts/gidl_source.tcl
-	@mkdir -p $(@D)
-	tclsh $< > $@
-
-build/generated/ring.sch: scripts/ring.tcl
+build/generated/%.sch: scripts/%.tcl scripts/sheet.tcl
 	@mkdir -p $(@D)
 	tclsh $< > $@
 

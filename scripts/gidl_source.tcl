@@ -17,21 +17,7 @@ set sheet_pitch_y 200
 
 # HELPERS
 
-set lines {}
-set label_count 0
-
-proc emit {text} {
-    lappend ::lines $text
-}
-
-proc label {x y net {flip 0}} {
-    incr ::label_count
-    emit "C {devices/lab_pin.sym} $x $y 0 $flip {name=l$::label_count lab=$net}"
-}
-
-proc note {x y size body} {
-    emit "T {$body} $x $y 0 0 $size $size {}"
-}
+source [file join [file dirname [info script]] sheet.tcl]
 
 proc unit {name x y sd} {
     emit "C {gidl_unit.sym} $x $y 0 0 {name=$name}"
@@ -95,12 +81,7 @@ proc trim_switch {bit x y} {
 
 # SHEET
 
-emit "v {xschem version=3.4.7 file_version=1.2}"
-emit "G {}"
-emit "K {}"
-emit "V {}"
-emit "S {}"
-emit "E {}"
+header
 
 set right_x [expr {$sheet_columns * $sheet_pitch_x + 40}]
 

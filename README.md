@@ -128,7 +128,7 @@ at the corners beyond CI's three (`doc/crossings.rst`), four at a time
 
 | folder | contents |
 | --- | --- |
-| xschem/ | leaf schematics and symbols, drawn and edited as sheets; the regular `gidl_source` and `ring` sheets are typed out by `scripts/gidl_source.tcl` and `scripts/ring.tcl` |
+| xschem/ | leaf schematics and symbols, drawn and edited as sheets; the regular `gidl_source` and `ring` sheets are typed out by `scripts/gidl_source.tcl` and `scripts/ring.tcl`, with the helpers of `scripts/sheet.tcl` |
 | layout/ | Magic Tcl scripts that draw the cells from the kit's devices (`make layout`) |
 | spice/ | hand-written top level |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
