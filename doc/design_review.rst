@@ -203,4 +203,4 @@ schematics).
      - Every control block ends with ``quit``.
      - one "Initial Transient Solution" pass in each log; CI wall time
      - one pass in each osc log (two in each startup log, one for each
-       code); ``.ci/run`` on a clean clone 27 min before, 15.9 min after
+       code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after

@@ -44,8 +44,9 @@ for as long as the supply is up.
 ## Results
 
 The figures below come from `signoff run signoff/badgiro.toml` and
-`signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a clean
-clone with an empty HOME on 2026-12-25, on one 8-core machine. The first
+`signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a fresh
+clone of main with an empty HOME on 2026-12-25, on one 8-core machine (the
+clone had no locked limits beside it, so the lock comparison did not run). The first
 ended SIGNOFF OPEN with only model_agreement open, the second SIGNOFF PASS.
 "Worst" is the worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and
 ff_hot (70 C, 1.98 V).
@@ -88,8 +89,8 @@ line (lvs). The osc bench at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and
 an edge of 0.057 us (10 to 90% at the hd input, the slower of rise and fall),
 with 1.3 pA of average current in the hd load.
 
-In that run the trim bench took 480 s (tt), 479 s (ss_cold) and 524 s
-(ff_hot) of wall time, and `.ci/run` took 953 s (15.9 minutes) from the
+In that run the trim bench took 487 s (tt), 490 s (ss_cold) and 527 s
+(ff_hot) of wall time, and `.ci/run` took 923 s (15.4 minutes) from the
 package install to the printed pending list, against 27 minutes before every
 deck ran its transient once.
 
