@@ -1,29 +1,68 @@
-# Trim search on the transistors, then the chosen code over temperature.
+# Trim search: the model picks a code, the transistors step to the nearest, then the chosen code over temperature.
 
 set root [pwd]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts oscrun.tcl]
+source [file join $root scripts fit.tcl]
+source [file join $root scripts model.tcl]
 
 set target 10.0
 set temperatures {0 27 45 70}
+set trim_temp $env(SIGNOFF_TEMP)
+set trim_vdd $env(SIGNOFF_VDD)
+set osdi [file join $root build model badgiro.osdi]
 
-# Each frequency is printed as it arrives, so a run cut short still shows its sweep.
+# Each frequency is printed as it arrives, so a run cut short still shows its search.
 proc frequency {code} {
     set freq [dict get [oscrun::run "code$code" [list code $code]] freq_hz]
-    puts "code $code: $freq Hz"
+    puts "transistors at code $code: $freq Hz"
     flush stdout
     return $freq
 }
 
 if {[catch {
-    # SEARCH AT 27 C AND 1.8 V
-    lassign [trim::bisect frequency $target] code sweep
-    set trimmed [dict get $sweep $code]
+    # MODEL AT THE TRIM CONDITION
+    # Array current at codes 0, 32 and 63, and the ring at the currents of
+    # codes 0 and 63, both at the trim temperature and supply.
+    set figures [oscrun::run array [list deck benches/array_clamped.sp needs {i0_pa i32_pa i63_pa}]]
+    set table {}
+    foreach code {0 32 63} {
+        dict set table $trim_temp $code [expr {1e-12 * [dict get $figures i${code}_pa]}]
+    }
+    set runs {}
+    foreach code {0 63} {
+        set current [format %.6gp [expr {1e12 * [dict get $table $trim_temp $code]}]]
+        lappend runs "ring_code$code" [list deck benches/ring_bias.sp ibias $current needs {freq_hz ivg_pa}]
+    }
+    set ring {}
+    foreach figures [oscrun::run_all $runs] {
+        lappend ring [dict create vdd $trim_vdd temp $trim_temp ivg [expr {1e-12 * [dict get $figures ivg_pa]}] \
+            freq [dict get $figures freq_hz]]
+    }
+    set parameters [dict merge [fit::array $table] [fit::ring $ring $trim_vdd $trim_temp]]
+
+    # MODEL SWEEP
+    set points {}
+    for {set code 0} {$code <= $trim::last_code} {incr code} {
+        lappend points [dict create code $code temp $trim_temp vdd $trim_vdd]
+    }
+    set sweep {}
+    foreach point $points figures [model::run [file join $env(SIGNOFF_DIR) model] $env(SIGNOFF_HEADER) \
+            $env(SIGNOFF_NETLIST) $osdi $parameters $points] {
+        dict set sweep [dict get $point code] [dict get $figures freq_hz]
+    }
+    set model_code [trim::nearest $sweep $target]
+    puts "model: code $model_code at [dict get $sweep $model_code] Hz"
+    flush stdout
+
+    # TRANSISTORS FROM THE MODEL'S CODE
+    lassign [trim::step frequency $target $model_code] code measured
+    set trimmed [dict get $measured $code]
 
     # DRIFT OF THE CHOSEN CODE
     set runs {}
     foreach temperature $temperatures {
-        if {$temperature != $::env(SIGNOFF_TEMP)} {
+        if {$temperature != $trim_temp} {
             lappend runs "code${code}_${temperature}C" [list temp $temperature code $code]
         }
     }
@@ -38,7 +77,9 @@ if {[catch {
     exit 1
 }
 
+puts "model_code = $model_code"
 puts "code = $code"
+puts "steps = [dict size $measured]"
 puts "freq_hz = $trimmed"
 puts "error_pct = [expr {100.0 * abs($trimmed / $target - 1.0)}]"
 puts "drift_pct = [expr {100.0 * $drift}]"

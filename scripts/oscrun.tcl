@@ -1,6 +1,8 @@
-# Runs benches/osc.sp under the sign-off header with parameter overrides.
+# Runs benches/osc.sp, or another deck, under the sign-off header with parameter overrides.
 
-namespace eval oscrun {}
+namespace eval oscrun {
+    variable jobs 4  ;# ngspice runs side by side, one thread each
+}
 
 proc oscrun::slurp {path} {
     set channel [open $path]
@@ -16,22 +18,29 @@ proc oscrun::spit {path text} {
 }
 
 # DECK
-# overrides is a dict of code, tstop, vsupply and temp.
+# overrides is a dict of the deck's own parameters (code, tstop, vsupply and
+# so on), of temp and vref, which the header sets, and of deck and needs, which
+# name the bench file and the figures that its log must hold.
 proc oscrun::deck {root overrides} {
     global env
     set header [slurp $env(SIGNOFF_HEADER)]
-    set bench [slurp [file join $root benches osc.sp]]
+    set file [expr {[dict exists $overrides deck] ? [dict get $overrides deck] : "benches/osc.sp"}]
+    set bench [slurp [file join $root $file]]
     set bench [regsub {^[^\n]*\n} $bench {}]
-    dict for {name value} $overrides {
+    dict for {name value} [dict remove $overrides deck needs] {
         if {$name eq "temp"} {
             if {![regsub -line {^\.temp .*$} $header ".temp $value" header]} {
                 error "no .temp line in $env(SIGNOFF_HEADER)"
             }
+        } elseif {$name eq "vref"} {
+            if {![regsub -line {^\.param vref=.*$} $header ".param vref=$value" header]} {
+                error "no .param vref in $env(SIGNOFF_HEADER)"
+            }
         } elseif {![regsub -line "^\\.param $name=.*\$" $bench ".param $name=$value" bench]} {
-            error "benches/osc.sp has no .param $name"
+            error "$file has no .param $name"
         }
     }
-    return "* Badgiro oscillator run\n$header\n.include $env(SIGNOFF_NETLIST)\n$bench"
+    return "* Badgiro run of $file\n$header\n.include $env(SIGNOFF_NETLIST)\n$bench"
 }
 
 # RUN
@@ -44,12 +53,13 @@ proc oscrun::start {name overrides} {
     spit [file join $folder .spiceinit] [join [list "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" \
         "setcs sourcepath = ( \$sourcepath '[pwd]' )"] \n]\n
     spit [file join $folder run.sp] [deck [pwd] $overrides]
-    return [list $folder [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]]
+    set needs [expr {[dict exists $overrides needs] ? [dict get $overrides needs] : "freq_hz"}]
+    return [list $folder [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r] $needs]
 }
 
-# Fails on any ngspice error or on a run that printed no frequency.
+# Fails on any ngspice error or on a run that lacks one of its figures.
 proc oscrun::finish {job} {
-    lassign $job folder channel
+    lassign $job folder channel needs
     set status [catch {close $channel} message]
     set log [slurp [file join $folder run.log]]
     if {$status} {
@@ -62,8 +72,10 @@ proc oscrun::finish {job} {
     foreach {- figure value} [regexp -all -line -inline {^(\w+) = (\S+)$} $log] {
         dict set figures $figure $value
     }
-    if {![dict exists $figures freq_hz] || ![string is double -strict [dict get $figures freq_hz]]} {
-        error "no frequency from $folder"
+    foreach figure $needs {
+        if {![dict exists $figures $figure] || ![string is double -strict [dict get $figures $figure]]} {
+            error "no $figure from $folder"
+        }
     }
     return $figures
 }
@@ -72,14 +84,19 @@ proc oscrun::run {name overrides} {
     return [finish [start $name $overrides]]
 }
 
-# Runs side by side, one ngspice thread each; returns their figures in order.
+# Runs side by side, at most jobs at a time; returns their figures in order.
 proc oscrun::run_all {runs} {
-    set jobs {}
-    foreach {name overrides} $runs {
-        lappend jobs [start $name $overrides]
-    }
+    variable jobs
+    set running {}
     set results {}
-    foreach job $jobs {
+    foreach {name overrides} $runs {
+        if {[llength $running] >= $jobs} {
+            lappend results [finish [lindex $running 0]]
+            set running [lrange $running 1 end]
+        }
+        lappend running [start $name $overrides]
+    }
+    foreach job $running {
         lappend results [finish $job]
     }
     return $results

@@ -66,31 +66,37 @@ proc trim::nearest {sweep target} {
     return $best
 }
 
-# BISECTION
-# measure is a command prefix that returns the frequency at a code. Frequency
-# rises with code, so each bit is kept while the frequency stays at or below
-# the target, and the result is the nearer of the last code below and the
-# first code above.
-proc trim::bisect {measure target} {
+# STEPPING FROM THE MODEL'S CODE
+# measure is a command prefix that returns the transistors' frequency at a
+# code. From start, which the model picked, the search steps towards the
+# target until the error changes sign, then takes the nearer code of the
+# bracketing pair. A model a few percent off then still yields the nearest
+# code, where taking its code alone would not.
+proc trim::step {measure target start} {
     variable last_code
-    set sweep {}
-    set code 0
-    for {set bit 5} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        dict set sweep $trial [{*}$measure $trial]
-        check $sweep
-        if {[dict get $sweep $trial] <= $target} {
-            set code $trial
-        }
+    if {![string is integer -strict $start] || $start < 0 || $start > $last_code} {
+        error "start code '$start' is outside 0 to $last_code"
     }
-    foreach candidate [list $code [expr {$code + 1}]] {
-        if {$candidate <= $last_code && ![dict exists $sweep $candidate]} {
-            dict set sweep $candidate [{*}$measure $candidate]
-        }
-    }
+    set code $start
+    set sweep [dict create $code [{*}$measure $code]]
     check $sweep
-    set neighbours [dict filter $sweep script {candidate freq} {
-        expr {$candidate == $code || $candidate == $code + 1}
-    }]
-    return [list [nearest $neighbours $target] $sweep]
+    set side [expr {[dict get $sweep $code] > $target ? -1 : 1}]
+    while 1 {
+        if {[dict get $sweep $code] == $target} {
+            return [list $code $sweep]
+        }
+        set next [expr {$code + $side}]
+        if {$next < 0 || $next > $last_code} {
+            return [list $code $sweep]
+        }
+        dict set sweep $next [{*}$measure $next]
+        check $sweep
+        if {([dict get $sweep $next] > $target ? -1 : 1) != $side || [dict get $sweep $next] == $target} {
+            set pair [dict filter $sweep script {candidate freq} {
+                expr {$candidate == $code || $candidate == $next}
+            }]
+            return [list [nearest $pair $target] $sweep]
+        }
+        set code $next
+    }
 }
