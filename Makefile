@@ -11,7 +11,14 @@ all: netlists
 
 GENERATED := build/generated/gidl_source.sch build/generated/ring.sch
 
-netlists: $(NETLISTS) $(GENERATED) layout
+netlists: $(NETLISTS) $(GENERATED) layout build/model/badgiro.osdi
+
+# BEHAVIOURAL MODEL
+build/model/badgiro.osdi: model/badgiro.va
+	@mkdir -p $(@D)
+	@rm -f $@
+	openvaf $< -o $@
+	@test -s $@ || { echo "$@: openvaf wrote no model"; exit 1; }
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -72,10 +79,12 @@ crossings: netlists
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
 
-# The junction tests read the extracted array, so the netlists come first.
+# The junction tests read the extracted array and the model tests the
+# compiled model, so the netlists come first.
 tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
+	tclsh tests/model.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

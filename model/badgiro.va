@@ -1,0 +1,150 @@
+// Behavioural model of the Badgiro GIDL wake timer, for OpenVAF and ngspice.
+
+// A deck must start its transient with the supply below v_start and ramp it
+// up, for example a PWL source from 0 V. A transient that starts with the
+// supply already up (a DC source, or uic) leaves the oscillator at its
+// unstable middle point, where it never runs.
+
+`include "disciplines.vams"
+
+module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
+    inout vdd, vss, out;
+    input vref, trim0, trim1, trim2, trim3, trim4, trim5;
+    electrical vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out;
+    electrical x, s;                                // integrator and comparator states, in volts
+
+    // ARRAY CURRENT
+    parameter real i_gidl = 1.35e-12;               // A, GIDL current of one unit at 27 C
+    parameter real tc_gidl = 0;                     // 1/K
+    parameter real i_junction = 0.03e-12;           // A, junction current of one unit at 27 C
+    parameter real ea = 1.0;                        // eV, junction activation energy
+    parameter real i_leak = 0;                      // A, code-independent leakage at 27 C
+    parameter real tc_leak = 0;                     // 1/K
+    parameter real i_leak_junction = 0;             // A
+    parameter real vref0 = 1.45;                    // V
+    parameter real v_gidl = 0.1 from (0:inf);       // V, slope of the array current with vref
+    parameter real vbit = 0.02 from (0:inf);        // V, width of a trim pin's threshold
+
+    // CHARGE PER PERIOD
+    parameter real q0 = 7.9e-12 from (0:inf);       // C, at 27 C and 1.8 V
+    parameter real qv1 = 0;                         // 1/V
+    parameter real qv2 = 0;                         // 1/V^2
+    parameter real qt1 = 0;                         // 1/K
+    parameter real qt2 = 0;                         // 1/K^2
+    parameter real beta = 1;                        // exponent of the frequency in the array current
+    parameter real i_ref = 90e-12 from (0:inf);     // A
+
+    // SUPPLY AND OUTPUT
+    parameter real i_supply_ratio = 7;              // supply current over array current
+    parameter real r_out = 3.8e6 from (0:inf);      // ohm, output pull-up and pull-down
+    parameter real c_out = 5e-15 from [0:inf);      // F, output wiring
+
+    // OSCILLATOR
+    parameter real tau = 1e-9 from (0:inf);         // s, comparator time constant
+    parameter real gain = 2 from (1:inf);           // comparator loop gain
+    parameter real v_start = 1.0 from (0:inf);      // V, supply that releases the oscillator
+
+    // Both states carry 1 nC per volt, far above the default chgtol of
+    // 1e-14 C, so that reltol and not chgtol sets the truncation error of the
+    // comparator jump.
+    localparam real c_state = 1e-9;                 // F, integrator charge per volt
+    localparam real c_fast = 1e-9;                  // F, comparator charge per volt
+    localparam real t_anchor = 1e3;                 // s, integrator leak to 0 V
+    localparam real v_start_width = 0.02;           // V
+    localparam real hold_offset = 3;                // comparator offset below v_start
+    localparam real s_width = 0.02;                 // V, width of the comparator state's sign
+    localparam real k_boltzmann = 8.617333262e-5;   // eV/K
+    localparam real t0 = 300.15;                    // K
+    localparam real airy_zero = 2.338107410459767;  // first zero of Ai(-t)
+    localparam real i_floor = 1e-21;                // A
+
+    real vhalf, bit0, bit1, bit2, bit3, bit4, bit5, code;
+    real dtemp, junction, i_unit, i_code_free, i_array;
+    real dv, q, freq;
+    real s_fold, x_fold, rate, overshoot, sign_s, high, running;
+
+    // Smooth max(value, least), exact to exp(-(value - least)/width).
+    analog function real soft_floor;
+        input value, least, width;
+        real value, least, width, margin;
+        begin
+            margin = (value - least)/width;
+            if (margin > 0)
+                soft_floor = value + width*ln(1 + exp(-margin));
+            else
+                soft_floor = least + width*ln(1 + exp(margin));
+        end
+    endfunction
+
+    analog begin
+        // TRIM CODE
+        vhalf = V(vdd, vss)/2;
+        bit0 = 0.5*(1 + tanh((V(trim0, vss) - vhalf)/vbit));
+        bit1 = 0.5*(1 + tanh((V(trim1, vss) - vhalf)/vbit));
+        bit2 = 0.5*(1 + tanh((V(trim2, vss) - vhalf)/vbit));
+        bit3 = 0.5*(1 + tanh((V(trim3, vss) - vhalf)/vbit));
+        bit4 = 0.5*(1 + tanh((V(trim4, vss) - vhalf)/vbit));
+        bit5 = 0.5*(1 + tanh((V(trim5, vss) - vhalf)/vbit));
+        code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5;
+
+        // ARRAY CURRENT
+        dtemp = $temperature - t0;
+        junction = exp(ea/k_boltzmann*(1/t0 - 1/$temperature));
+        i_unit = i_gidl*(1 + tc_gidl*dtemp) + i_junction*junction;
+        i_code_free = i_leak*(1 + tc_leak*dtemp) + i_leak_junction*junction;
+        i_array = ((32 + code)*i_unit + i_code_free)*limexp((V(vref, vss) - vref0)/v_gidl);
+
+        // Fitted coefficients can turn the current or the charge negative far
+        // from the fitted range, and a supply ramp passes through 0 V, so both
+        // are floored. The floors (1e-21 A and 5% of q0) leave normal
+        // operation unchanged.
+        i_array = soft_floor(i_array, i_floor, i_floor);
+
+        // FREQUENCY
+        dv = V(vdd, vss) - 1.8;
+        q = q0*(1 + qv1*dv + qv2*dv*dv)*(1 + qt1*dtemp + qt2*dtemp*dtemp);
+        q = soft_floor(q, 0.05*q0, 0.01*q0);
+        freq = i_array/q*exp((beta - 1)*ln(i_array/i_ref));
+
+        // COMPARATOR FOLDS
+        // tau*ds/dt = tanh(gain*(s - x)) - s has its folds where
+        // gain*(1 - s^2) = 1, at x = +-x_fold.
+        s_fold = sqrt(1 - 1/gain);
+        x_fold = s_fold - 0.5*ln((1 + s_fold)/(1 - s_fold))/gain;
+
+        // The comparator leaves a fold late, by airy_zero times
+        // (tau^2/(rate*gain*s_fold))^(1/3) for an integrator slope of rate,
+        // while x runs on past x_fold by overshoot. The slope is widened by
+        // the same amount, so that the period stays exactly 1/freq.
+        overshoot = airy_zero*pow(pow(4*freq*x_fold*tau, 2)/(gain*s_fold), 1.0/3);
+        rate = 4*freq*(x_fold + overshoot);
+
+        // START-UP
+        // Below v_start the integrator stands still and an offset larger than
+        // the hysteresis leaves the comparator only its low state. A supply
+        // that rises through v_start therefore starts the oscillator from the
+        // low branch with the output low, and a dip below it restarts it.
+        running = 0.5*(1 + tanh((V(vdd, vss) - v_start)/v_start_width));
+        rate = rate*running;
+
+        // OSCILLATOR
+        // The leak gives x an operating point. It lengthens the period by
+        // (4*freq*t_anchor)^-2/3, which is below 1e-8 at 1 Hz.
+        sign_s = tanh(V(s)/s_width);
+        I(s) <+ c_fast*ddt(V(s)) + c_fast/tau*(V(s) - tanh(gain*(V(s) - V(x)) - hold_offset*(1 - running)));
+        I(x) <+ c_state*ddt(V(x)) - c_state*rate*sign_s + c_state*V(x)/t_anchor;
+
+        // A step that carries x past a fold lets Newton land on the other
+        // branch early, which shortens the period by up to 0.5% at tmax of a
+        // few 100 us. The next step is bounded to a quarter of the time left
+        // to the fold, so the fold is approached geometrically and then
+        // passed at the comparator's own time scale.
+        $bound_step(0.25*abs(x_fold - V(x)*sign_s)/(rate + 1e-20) + tau);
+
+        // OUTPUT AND SUPPLY
+        high = 0.5*(1 + tanh(V(s)/s_width));
+        I(vdd, out) <+ high*V(vdd, out)/r_out;
+        I(out, vss) <+ (1 - high)*V(out, vss)/r_out + c_out*ddt(V(out, vss));
+        I(vdd, vss) <+ i_supply_ratio*i_array;
+    end
+endmodule

@@ -1,0 +1,377 @@
+# Frequency equation and ngspice runs of the Verilog-A model in model/badgiro.va.
+
+namespace eval model {
+    variable source [file join [file dirname [file dirname [file normalize [info script]]]] model badgiro.va]
+    variable defaults {}
+    variable jobs 2                     ;# ngspice sessions side by side
+    variable k_boltzmann 8.617333262e-5 ;# eV/K
+    variable t0 300.15                  ;# K
+}
+
+proc model::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::spit {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# A plain decimal number, as ngspice reads it on a .model line.
+proc model::number {value} {
+    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+}
+
+# DEFAULTS
+# Read from the module's parameter lines, so that the equation here and the
+# compiled model cannot disagree on a default.
+proc model::read_defaults {} {
+    variable source
+    variable defaults
+    foreach {- name value} [regexp -all -line -inline {^\s*parameter\s+real\s+(\w+)\s*=\s*([^\s;]+)} [slurp $source]] {
+        if {![number $value]} {
+            error "$source: parameter $name has no numeric default: '$value'"
+        }
+        dict set defaults $name $value
+    }
+    if {![dict size $defaults]} {
+        error "$source: no parameters"
+    }
+}
+model::read_defaults
+
+# Merges parameters into the defaults after checking every name and value.
+proc model::settings {parameters} {
+    variable defaults
+    if {[catch {dict size $parameters}]} {
+        error "parameters are not a dict: '$parameters'"
+    }
+    set merged $defaults
+    dict for {name value} $parameters {
+        if {![dict exists $defaults $name]} {
+            error "unknown model parameter '$name'"
+        }
+        if {![number $value]} {
+            error "model parameter $name is not a number: '$value'"
+        }
+        dict set merged $name $value
+    }
+    return $merged
+}
+
+# Returns code, temp, vdd and vref of a point, vref 1.45 V when it is left out.
+proc model::point {point} {
+    if {[catch {dict size $point}]} {
+        error "point is not a dict: '$point'"
+    }
+    foreach key [dict keys $point] {
+        if {$key ni {code temp vdd vref}} {
+            error "unknown point key '$key' in '$point'"
+        }
+    }
+    foreach key {code temp vdd} {
+        if {![dict exists $point $key]} {
+            error "point has no $key: '$point'"
+        }
+    }
+    set code [dict get $point code]
+    if {![string is integer -strict $code] || $code < 0 || $code > 63} {
+        error "code '$code' is not an integer from 0 to 63"
+    }
+    set values [list [expr {int($code)}]]
+    foreach key {temp vdd vref} {
+        set value 1.45
+        if {[dict exists $point $key]} {
+            set value [dict get $point $key]
+        }
+        if {![number $value]} {
+            error "point $key is not a number: '$value'"
+        }
+        lappend values $value
+    }
+    if {[lindex $values 2] <= 0} {
+        error "point vdd must be positive: '$point'"
+    }
+    return $values
+}
+
+# EQUATION
+# Smooth max(value, least), as the module floors the current and the charge.
+proc model::soft_floor {value least width} {
+    set margin [expr {($value - $least) / $width}]
+    if {$margin > 0} {
+        return [expr {$value + $width * log(1 + exp(-$margin))}]
+    }
+    return [expr {$least + $width * log(1 + exp($margin))}]
+}
+
+proc model::frequency {parameters point} {
+    variable k_boltzmann
+    variable t0
+    set settings [settings $parameters]
+    lassign [point $point] code temp vdd vref
+    dict with settings {}
+
+    set kelvin [expr {$temp + 273.15}]
+    set dtemp [expr {$kelvin - $t0}]
+    set junction [expr {exp($ea / $k_boltzmann * (1.0 / $t0 - 1.0 / $kelvin))}]
+    set i_unit [expr {$i_gidl * (1 + $tc_gidl * $dtemp) + $i_junction * $junction}]
+    set i_code_free [expr {$i_leak * (1 + $tc_leak * $dtemp) + $i_leak_junction * $junction}]
+    set i_array [expr {((32 + $code) * $i_unit + $i_code_free) * exp(($vref - $vref0) / $v_gidl)}]
+    set i_array [soft_floor $i_array 1e-21 1e-21]
+
+    set dv [expr {$vdd - 1.8}]
+    set q [expr {$q0 * (1 + $qv1 * $dv + $qv2 * $dv * $dv) * (1 + $qt1 * $dtemp + $qt2 * $dtemp * $dtemp)}]
+    set q [soft_floor $q [expr {0.05 * $q0}] [expr {0.01 * $q0}]]
+    return [expr {$i_array / $q * pow($i_array / $i_ref, $beta - 1)}]
+}
+
+# DECK
+# One session runs its points one after another at the temperature of its
+# header. Every point alters the fixture's sources and runs its own transient.
+proc model::deck {header cells osdi parameters temp points} {
+    set text [slurp $header]
+    if {![regsub -line {^\.temp .*$} $text ".temp $temp" text]} {
+        error "no .temp line in $header"
+    }
+    set model ".model badgiro_model badgiro"
+    dict for {name value} $parameters {
+        append model " $name=$value"
+    }
+
+    set deck "* Badgiro model at $temp C\n$text\n.include $cells\n\n"
+    append deck [string map [list @MODEL@ $model] {* SIMULATOR
+* Gear with trtol=0.2 as in benches/osc.sp. The default trtol steps across
+* the output edge and reads a 2% overshoot on the hd input as swing.
+.option gmin=1e-15 abstol=1e-13 vntol=1e-5
+.option method=gear trtol=0.2
+
+* SUPPLY, REFERENCE AND TRIM PINS
+* As in benches/fixture.sp, with their levels set by alter before each run.
+vsup  sup  0 pwl(0 0 1m 1.8)
+rsup  sup  vdd 10
+vload supl 0 pwl(0 0 1m 1.8)
+rload supl vddl 10
+vrefs refs 0 pwl(0 0 1m 1.45)
+rref  refs vref 10k
+vt0 t0s 0 pwl(0 0 1m 0)
+vt1 t1s 0 pwl(0 0 1m 0)
+vt2 t2s 0 pwl(0 0 1m 0)
+vt3 t3s 0 pwl(0 0 1m 0)
+vt4 t4s 0 pwl(0 0 1m 0)
+vt5 t5s 0 pwl(0 0 1m 0)
+rt0 t0s t0 1k
+rt1 t1s t1 1k
+rt2 t2s t2 1k
+rt3 t3s t3 1k
+rt4 t4s t4 1k
+rt5 t5s t5 1k
+
+* MODEL AND ITS HD LOAD
+@MODEL@
+ndut  vdd 0 vref t0 t1 t2 t3 t4 t5 out badgiro_model
+xload out 0 0 vddl vddl wake sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+set numdgt=12
+}]
+    append deck "pre_osdi $osdi\nsave v(out) i(vsup) i(vload)\n"
+    set index 0
+    foreach point $points {
+        append deck \n [point_block $parameters $index $point]
+        incr index
+    }
+    append deck "\n* Without quit, ngspice -b runs the deck again after this block.\nquit\n.endc\n.end\n"
+    return $deck
+}
+
+# The transient of one point, measured from its third to its fourth rising
+# edge as benches/osc.sp measures. The stop time is the ramp and five periods
+# of the equation, so a run up to a third slower than the equation is still
+# measured and one further off fails a measure.
+proc model::point_block {parameters index point} {
+    lassign [point $point] code temp vdd vref
+    set freq [frequency $parameters $point]
+    set tstop [format %.6g [expr {2e-3 + 5.0 / $freq}]]
+    set tmax [format %.6g [expr {0.05 / $freq}]]
+    set block "* POINT $index: CODE $code AT $vdd V\n"
+    foreach source {vsup vload} {
+        append block "alter $source pwl = \[ 0 0 1m $vdd \]\n"
+    }
+    append block "alter vrefs pwl = \[ 0 0 1m $vref \]\n"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        append block "alter vt$bit pwl = \[ 0 0 1m [expr {($code >> $bit) & 1 ? $vdd : 0}] \]\n"
+    }
+    append block "tran $tmax $tstop 0 $tmax\n"
+    append block [string map [list @HALF@ [expr {0.5 * $vdd}] @LOW@ [expr {0.1 * $vdd}] \
+        @HIGH@ [expr {0.9 * $vdd}] @VDD@ $vdd @INDEX@ $index] {meas tran rise3 when v(out)=@HALF@ rise=3
+meas tran rise4 when v(out)=@HALF@ rise=4
+meas tran fall3 when v(out)=@HALF@ fall=1 td=$&rise3
+let rise_from = rise3 - 1m
+let fall_from = fall3 - 1m
+meas tran edge_rise trig v(out) val=@LOW@ rise=1 td=$&rise_from targ v(out) val=@HIGH@ rise=1 td=$&rise_from
+meas tran edge_fall trig v(out) val=@HIGH@ fall=1 td=$&fall_from targ v(out) val=@LOW@ fall=1 td=$&fall_from
+meas tran vmax max v(out) from=$&rise3 to=$&rise4
+meas tran vmin min v(out) from=$&rise3 to=$&rise4
+meas tran qdut integ i(vsup) from=$&rise3 to=$&rise4
+meas tran qload integ i(vload) from=$&rise3 to=$&rise4
+let period = rise4 - rise3
+let point@INDEX@_freq_hz = 1/period
+let point@INDEX@_duty_pct = 100*(fall3 - rise3)/period
+let point@INDEX@_swing_pct = 100*(vmax - vmin)/@VDD@
+let point@INDEX@_power_nw = -1e9*@VDD@*(qdut + qload)/period
+let point@INDEX@_edge_us = 1e6*edge_rise
+if edge_fall > edge_rise
+  let point@INDEX@_edge_us = 1e6*edge_fall
+end
+let point@INDEX@_load_na = -1e9*qload/period
+print point@INDEX@_freq_hz point@INDEX@_duty_pct point@INDEX@_swing_pct
+print point@INDEX@_power_nw point@INDEX@_edge_us point@INDEX@_load_na
+destroy all
+}]
+    return $block
+}
+
+# SESSIONS
+proc model::start {folder deck} {
+    file mkdir $folder
+    spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spit [file join $folder run.sp] $deck
+    return [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
+}
+
+# Returns the figures of a finished session as a dict of point index to
+# figures. Figures are printed rather than echoed, because echo keeps six digits.
+proc model::finish {folder channel} {
+    set status [catch {close $channel} message]
+    set log [slurp [file join $folder run.log]]
+    if {$status} {
+        error "ngspice failed in $folder: $message"
+    }
+    foreach pattern {{^.*\m(error|ERROR|Error)\M.*$} {^.*unrecognized parameter.*$} {^.*measure.*fail.*$}} {
+        if {[regexp -line $pattern $log line]} {
+            error "ngspice error in $folder: [string trim $line]"
+        }
+    }
+    set figures {}
+    foreach {- index figure value} [regexp -all -line -inline {^point(\d+)_(\w+) = (\S+)$} $log] {
+        dict set figures $index $figure $value
+    }
+    return $figures
+}
+
+# Runs every session, at most jobs at once, and returns a dict of session
+# index to its figures. Every session is waited for even after a failure.
+proc model::run_sessions {sessions} {
+    variable jobs
+    variable pending
+    set queue {}
+    set index 0
+    foreach {folder deck} $sessions {
+        lappend queue [list $index $folder $deck]
+        incr index
+    }
+    set running {}
+    set results {}
+    set failures {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue next]
+            lassign $next index folder deck
+            if {[catch {start $folder $deck} channel]} {
+                lappend failures $channel
+                continue
+            }
+            dict set running $channel [list $index $folder]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set [namespace current]::pending $channel]
+        }
+        if {![dict size $running]} {
+            break
+        }
+        vwait [namespace current]::pending
+        set channel $pending
+        read $channel
+        if {![eof $channel]} {
+            continue
+        }
+        fconfigure $channel -blocking 1
+        lassign [dict get $running $channel] index folder
+        dict unset running $channel
+        if {[catch {finish $folder $channel} figures]} {
+            lappend failures $figures
+        } else {
+            dict set results $index $figures
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+# RUN
+proc model::run {folder header cells osdi parameters points} {
+    foreach {role path} [list header $header cells $cells osdi $osdi] {
+        if {![file isfile $path]} {
+            error "no $role file at '$path'"
+        }
+    }
+    settings $parameters
+    if {![llength $points]} {
+        error "no points to run"
+    }
+
+    # One session per temperature, in the order of first appearance.
+    set groups {}
+    set index 0
+    foreach point $points {
+        lassign [point $point] code temp
+        dict lappend groups $temp [list $index $point]
+        incr index
+    }
+    foreach stale [glob -nocomplain -type d -directory $folder {session[0-9][0-9]_*}] {
+        file delete -force $stale
+    }
+    set sessions {}
+    set number 0
+    dict for {temp members} $groups {
+        set session_points {}
+        foreach member $members {
+            lappend session_points [lindex $member 1]
+        }
+        set name [file join $folder [format "session%02d_%sC" $number [string map {- m . p} $temp]]]
+        lappend sessions [file normalize $name] [deck [file normalize $header] [file normalize $cells] \
+            [file normalize $osdi] $parameters $temp $session_points]
+        incr number
+    }
+    set figures [run_sessions $sessions]
+
+    # RESULTS IN THE ORDER OF POINTS
+    set results [lrepeat [llength $points] {}]
+    set number 0
+    dict for {temp members} $groups {
+        set local 0
+        foreach member $members {
+            lassign $member index point
+            if {![dict exists $figures $number $local]} {
+                error "no figures for point $point in [lindex $sessions [expr {2 * $number}]]"
+            }
+            set values [dict get $figures $number $local]
+            foreach figure {freq_hz duty_pct swing_pct power_nw edge_us load_na} {
+                if {![dict exists $values $figure] || ![number [dict get $values $figure]]} {
+                    error "no $figure for point $point in [lindex $sessions [expr {2 * $number}]]"
+                }
+            }
+            lset results $index $values
+            incr local
+        }
+        incr number
+    }
+    return $results
+}
