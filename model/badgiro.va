@@ -1,9 +1,11 @@
 // Behavioural model of the Badgiro GIDL wake timer, for OpenVAF and ngspice.
 
-// A deck must start its transient with the supply below v_start and ramp it
-// up, for example a PWL source from 0 V. A transient that starts with the
-// supply already up (a DC source, or uic) leaves the oscillator at its
-// unstable middle point, where it never runs.
+// ngspice loads the compiled model with pre_osdi in the deck's control block,
+// and an instance is an N line on a .model of type badgiro. A deck must start
+// its transient with the supply below v_start and ramp it up, for example a
+// PWL source from 0 V. A transient that starts with the supply already up (a
+// DC source, or uic) leaves the oscillator at its unstable middle point, where
+// it never runs.
 
 `include "disciplines.vams"
 

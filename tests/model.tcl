@@ -6,6 +6,10 @@ source [file join $here expect.tcl]
 source [file join $root scripts model.tcl]
 
 # KIT FILES
+if {![info exists ::env(PDK_ROOT)]} {
+    puts "FAIL model tests: PDK_ROOT is not set"
+    exit 1
+}
 set folder [file join $root build tests model]
 file delete -force $folder
 file mkdir $folder
