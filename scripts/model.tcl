@@ -27,8 +27,8 @@ proc model::number {value} {
 }
 
 # DEFAULTS
-# Read from the module's parameter lines, so that the equation here and the
-# compiled model cannot disagree on a default.
+# Read from the module's parameter lines, so that the equation here takes
+# the same defaults as the module.
 proc model::read_defaults {} {
     variable source
     variable defaults
@@ -208,8 +208,9 @@ proc model::point_block {parameters index point} {
         append block "alter vt$bit pwl = \[ 0 0 1m [expr {($code >> $bit) & 1 ? $vdd : 0}] \]\n"
     }
     append block "tran $tmax $tstop 0 $tmax\n"
-    append block [string map [list @HALF@ [expr {0.5 * $vdd}] @LOW@ [expr {0.1 * $vdd}] \
-        @HIGH@ [expr {0.9 * $vdd}] @VDD@ $vdd @INDEX@ $index] {meas tran rise3 when v(out)=@HALF@ rise=3
+    set levels [list @HALF@ [format %.6g [expr {0.5 * $vdd}]] @LOW@ [format %.6g [expr {0.1 * $vdd}]] \
+        @HIGH@ [format %.6g [expr {0.9 * $vdd}]] @VDD@ $vdd @INDEX@ $index]
+    append block [string map $levels {meas tran rise3 when v(out)=@HALF@ rise=3
 meas tran rise4 when v(out)=@HALF@ rise=4
 meas tran fall3 when v(out)=@HALF@ fall=1 td=$&rise3
 let rise_from = rise3 - 1m
