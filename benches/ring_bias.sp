@@ -23,11 +23,14 @@ rref  refs vref 10k
 vground vss 0 0
 
 * BIAS CURRENT IN PLACE OF THE ARRAY
-* The sink follows vg as the array's GIDL does, e-fold in 0.1 V, so the clamp
-* loop keeps the array's conductance on vg and stays as stable as in the whole
-* circuit. A sink of fixed current makes the loop oscillate. vmeter reads what is drawn.
+* The sink follows vg as the array's GIDL does, e-folding in 0.1 V about the
+* reference's final value, so it draws almost nothing while the supply ramps,
+* and the clamp loop keeps the array's conductance on vg. A sink of fixed
+* current makes the loop oscillate. The array's n-well diode stays on vg, as in
+* the top level's GIDL source, and vmeter reads what both draw.
 vmeter vg sink 0
-bsink  sink vss i = {ibias}*exp((v(sink) - v(vref))/0.1)
+bsink  sink vss i = {ibias}*exp((v(sink) - {vref})/0.1)
+xwell  sink vss gidl_well
 
 * CLAMP, RING AND BUFFER
 * The top level's blocks and wire loads without its GIDL source.

@@ -152,7 +152,12 @@ proc fit::ring {runs vdd temp} {
     set groups {}
     foreach run $runs {
         foreach key {vdd temp ivg freq} {
-            if {![dict exists $run $key] || ![string is double -strict [dict get $run $key]] || !([dict get $run $key] > 0)} {
+            if {![dict exists $run $key] || ![string is double -strict [dict get $run $key]]} {
+                error "ring run without a usable $key: $run"
+            }
+        }
+        foreach key {vdd ivg freq} {
+            if {!([dict get $run $key] > 0) || [dict get $run $key] == Inf} {
                 error "ring run without a usable $key: $run"
             }
         }
