@@ -85,6 +85,7 @@ tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
 	tclsh tests/model.tcl
+	tclsh tests/fit.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

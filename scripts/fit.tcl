@@ -202,6 +202,9 @@ proc fit::ring {runs vdd temp} {
             lappend values $value
         }
     }
+    if {[llength $supplies] == 0} {
+        error "no ring runs at the corner temperature, $temp C"
+    }
     set basis [list fit::one [list fit::first $nominal_vdd] [list fit::second $nominal_vdd]]
     lassign [exact $basis $supplies $values] scale slope curve
     set qv1 [expr {$slope / $scale}]
@@ -218,6 +221,9 @@ proc fit::ring {runs vdd temp} {
             lappend temps $run_temp
             lappend values [expr {$value / $supply_factor}]
         }
+    }
+    if {[llength $temps] == 0} {
+        error "no ring runs at the corner supply, $vdd V"
     }
     set origin [expr {$reference - 273.15}]
     set basis [list fit::one [list fit::first $origin] [list fit::second $origin]]
