@@ -15,29 +15,31 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     electrical vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out;
     electrical x, s;                                // integrator and comparator states, in volts
 
+    // The defaults are the model bench's fit at the typical corner.
+
     // ARRAY CURRENT
-    parameter real i_gidl = 1.35e-12;               // A, GIDL current of one unit at 27 C
-    parameter real tc_gidl = 0;                     // 1/K
-    parameter real i_junction = 0.03e-12;           // A, junction current of one unit at 27 C
-    parameter real ea = 1.0;                        // eV, junction activation energy
-    parameter real i_leak = 0;                      // A, code-independent leakage at 27 C
-    parameter real tc_leak = 0;                     // 1/K
-    parameter real i_leak_junction = 0;             // A
+    parameter real i_gidl = 1.38264e-12;            // A, GIDL current of one unit at 27 C
+    parameter real tc_gidl = -7.31527e-5;           // 1/K
+    parameter real i_junction = 3.58992e-15;        // A, junction current of one unit at 27 C
+    parameter real ea = 0.8;                        // eV, junction activation energy
+    parameter real i_leak = 5.70038e-13;            // A, code-independent leakage at 27 C
+    parameter real tc_leak = 0.0299114;             // 1/K
+    parameter real i_leak_junction = -2.91687e-15;  // A
     parameter real vref0 = 1.45;                    // V
     parameter real v_gidl = 0.1 from (0:inf);       // V, slope of the array current with vref
     parameter real vbit = 0.02 from (0:inf);        // V, width of a trim pin's threshold
 
     // CHARGE PER PERIOD
-    parameter real q0 = 7.9e-12 from (0:inf);       // C, at 27 C and 1.8 V
-    parameter real qv1 = 0;                         // 1/V
-    parameter real qv2 = 0;                         // 1/V^2
-    parameter real qt1 = 0;                         // 1/K
-    parameter real qt2 = 0;                         // 1/K^2
-    parameter real beta = 1;                        // exponent of the frequency in the array current
+    parameter real q0 = 7.93278e-12 from (0:inf);   // C, at 27 C and 1.8 V
+    parameter real qv1 = 0.757657;                  // 1/V
+    parameter real qv2 = -0.117844;                 // 1/V^2
+    parameter real qt1 = 6.90975e-4;                // 1/K
+    parameter real qt2 = -2.03906e-6;               // 1/K^2
+    parameter real beta = 1.02194;                  // exponent of the frequency in the array current
     parameter real i_ref = 90e-12 from (0:inf);     // A
 
     // SUPPLY AND OUTPUT
-    parameter real i_supply_ratio = 7;              // supply current over array current
+    parameter real i_supply_ratio = 6.99727;        // supply current over array current
     parameter real r_out = 3.8e6 from (0:inf);      // ohm, output pull-up and pull-down
     parameter real c_out = 5e-15 from [0:inf);      // F, output wiring
 

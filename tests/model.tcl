@@ -78,7 +78,12 @@ proc poor_outputs {points results} {
 }
 
 # EQUATION
-expect "typical frequency at code 32" {format %.4f [model::frequency {} {code 32 temp 27 vdd 1.8}]} 11.1797
+# 64 units of 1.38 pA over 7.9 pC
+set plain {
+    i_gidl 1.35e-12 tc_gidl 0 i_junction 0.03e-12 ea 1.0 i_leak 0 tc_leak 0 i_leak_junction 0
+    q0 7.9e-12 qv1 0 qv2 0 qt1 0 qt2 0 beta 1
+}
+expect "frequency at code 32" {format %.4f [model::frequency $plain {code 32 temp 27 vdd 1.8}]} 11.1797
 
 # KNOWN ANSWER
 # Every term moves the frequency by a few percent or more at some point, so
@@ -103,7 +108,7 @@ set trim {}
 foreach code {0 63 1 2 4 8 16 32} {
     lappend trim [list code $code temp 27 vdd 1.8]
 }
-set trim_results [run_points trim {} $trim]
+set trim_results [run_points trim $plain $trim]
 set trim_freq {}
 foreach point $trim result $trim_results {
     if {$result ne {}} {
