@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc crossings test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings sweeps test tcltest signoff clean
 
 all: netlists
 
@@ -78,6 +78,20 @@ crossings: netlists
 	     for bench in $(CROSSING_CORE); do echo "benches/crossings_core.toml $$bench $$corner"; done; \
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
+
+# SWEEPS
+# The model bench fits the model at each corner, and the fitted model then
+# runs over every code, 0 to 70 C and 1.62 to 1.98 V. Run by hand, not in CI.
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweeps: netlists
+	@mkdir -p build/sweeps doc/sweeps
+	@for corner in $(SWEEP_CORNERS); do \
+	   signoff sim signoff/badgiro.toml model --corner $$corner --samples 0 -j 1 --out build/sweeps/$$corner > build/sweeps/$$corner.log 2>&1; \
+	   echo "$$corner model bench: exit $$?"; grep '^model ' build/sweeps/$$corner.log; \
+	 done
+	@status=0; tclsh scripts/sweeps.tcl build/sweeps doc $(SWEEP_CORNERS) || status=1; \
+	gnuplot -e "build='build/sweeps'; doc='doc'" scripts/sweeps.gp || status=1; exit $$status
 
 # The junction tests read the extracted array and the model tests the
 # compiled model, so the netlists come first.

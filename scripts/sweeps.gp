@@ -1,6 +1,6 @@
 # Plots of make sweeps; gnuplot -e "build='...'; doc='...'" scripts/sweeps.gp
 
-set terminal pngcairo size 640,420 font "sans,10"
+set terminal pngcairo size 640,420 font "sans,10" noenhanced
 set grid
 set key top left
 titles = system("cat ".build."/titles.txt")

@@ -5,15 +5,18 @@ source [file join $root scripts model.tcl]
 source [file join $root scripts trim.tcl]
 
 lassign $argv build doc
+file mkdir [file join $doc sweeps]
 set corners [lrange $argv 2 end]
 set osdi [file join $root build model badgiro.osdi]
 set target 10.0
 set generator "make sweeps (scripts/sweeps.tcl)"
 
+# Every 5 C, and the trim temperature.
 set temps {}
 for {set temp 0} {$temp <= 70} {incr temp 5} {
     lappend temps $temp
 }
+set temps [lsort -integer [linsert $temps end 27]]
 set supplies {}
 for {set step 0} {$step <= 18} {incr step} {
     lappend supplies [format %.2f [expr {1.62 + 0.02 * $step}]]
@@ -145,7 +148,7 @@ foreach {kind column} {code code temp temp supply supply} {
 }
 set titles {}
 foreach corner $plotted {
-    lappend titles "\"$corner (code [dict get $curves $corner trimmed])\""
+    lappend titles "\"$corner, trimmed at code [dict get $curves $corner trimmed]\""
 }
 spit [file join $build titles.txt] [join $titles " "]\n
 if {[llength $plotted] != [llength $corners]} {
