@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc crossings test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings datasheet-runs test tcltest signoff clean
 
 all: netlists
 
@@ -72,10 +72,36 @@ crossings: netlists
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
 
+# DATASHEET RUNS
+# Frequency against vref and the starve current noise, then the jitter
+# estimate from both. Run by hand, not in CI. The vref bench runs three
+# transients at a time, and the benches run one after the other.
+DATASHEET_CORNER ?= tt
+DATASHEET := build/datasheet
+
+datasheet-runs: netlists
+	@mkdir -p $(DATASHEET)
+	signoff sim benches/datasheet.toml noise --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/noise-$(DATASHEET_CORNER) > $(DATASHEET)/noise-$(DATASHEET_CORNER).log 2>&1 \
+	  || { cat $(DATASHEET)/noise-$(DATASHEET_CORNER).log; exit 1; }
+	signoff sim benches/datasheet.toml vref --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/vref-$(DATASHEET_CORNER) > $(DATASHEET)/vref-$(DATASHEET_CORNER).log 2>&1 \
+	  || { cat $(DATASHEET)/vref-$(DATASHEET_CORNER).log; exit 1; }
+	tclsh scripts/jitter.tcl $(DATASHEET)/noise-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER) \
+	  $(DATASHEET)/vref-$(DATASHEET_CORNER)/spec/vref/$(DATASHEET_CORNER)/command.log \
+	  > $(DATASHEET)/jitter-$(DATASHEET_CORNER).log
+	@echo "vref at $(DATASHEET_CORNER):"
+	@cat $(DATASHEET)/vref-$(DATASHEET_CORNER)/spec/vref/$(DATASHEET_CORNER)/command.log
+	@echo "noise at $(DATASHEET_CORNER):"
+	@grep -E '^[a-z_0-9]+ = ' $(DATASHEET)/noise-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER)/run.log
+	@echo "jitter at $(DATASHEET_CORNER):"
+	@cat $(DATASHEET)/jitter-$(DATASHEET_CORNER).log
+
 # The junction tests read the extracted array, so the netlists come first.
 tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
+	tclsh tests/datasheet.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -16,7 +16,7 @@ proc oscrun::spit {path text} {
 }
 
 # DECK
-# overrides is a dict of code, tstop, vsupply and temp.
+# overrides is a dict of code, tstop, vsupply, temp and vref.
 proc oscrun::deck {root overrides} {
     global env
     set header [slurp $env(SIGNOFF_HEADER)]
@@ -26,6 +26,10 @@ proc oscrun::deck {root overrides} {
         if {$name eq "temp"} {
             if {![regsub -line {^\.temp .*$} $header ".temp $value" header]} {
                 error "no .temp line in $env(SIGNOFF_HEADER)"
+            }
+        } elseif {$name eq "vref"} {
+            if {![regsub -line {^\.param vref=.*$} $header ".param vref=$value" header]} {
+                error "no .param vref line in $env(SIGNOFF_HEADER)"
             }
         } elseif {![regsub -line "^\\.param $name=.*\$" $bench ".param $name=$value" bench]} {
             error "benches/osc.sp has no .param $name"
