@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc crossings sweeps test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings sweeps datasheet-runs test tcltest signoff clean
 
 all: netlists
 
@@ -93,6 +93,31 @@ sweeps: netlists
 	@status=0; tclsh scripts/sweeps.tcl build/sweeps doc $(SWEEP_CORNERS) || status=1; \
 	gnuplot -e "build='build/sweeps'; doc='doc'" scripts/sweeps.gp || status=1; exit $$status
 
+# DATASHEET RUNS
+# Frequency against vref and the starve current noise, then the jitter
+# estimate from both. Run by hand, not in CI. The vref bench runs three
+# transients at a time, and the benches run one after the other.
+DATASHEET_CORNER ?= tt
+DATASHEET := build/datasheet
+
+datasheet-runs: netlists
+	@mkdir -p $(DATASHEET)
+	signoff sim benches/datasheet.toml noise --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/noise-$(DATASHEET_CORNER) > $(DATASHEET)/noise-$(DATASHEET_CORNER).log 2>&1 \
+	  || { cat $(DATASHEET)/noise-$(DATASHEET_CORNER).log; exit 1; }
+	signoff sim benches/datasheet.toml vref --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/vref-$(DATASHEET_CORNER) > $(DATASHEET)/vref-$(DATASHEET_CORNER).log 2>&1 \
+	  || { cat $(DATASHEET)/vref-$(DATASHEET_CORNER).log; exit 1; }
+	tclsh scripts/jitter.tcl $(DATASHEET)/noise-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER) \
+	  $(DATASHEET)/vref-$(DATASHEET_CORNER)/spec/vref/$(DATASHEET_CORNER)/command.log \
+	  > $(DATASHEET)/jitter-$(DATASHEET_CORNER).log
+	@echo "vref at $(DATASHEET_CORNER):"
+	@cat $(DATASHEET)/vref-$(DATASHEET_CORNER)/spec/vref/$(DATASHEET_CORNER)/command.log
+	@echo "noise at $(DATASHEET_CORNER):"
+	@grep -E '^[a-z_0-9]+ = ' $(DATASHEET)/noise-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER)/run.log
+	@echo "jitter at $(DATASHEET_CORNER):"
+	@cat $(DATASHEET)/jitter-$(DATASHEET_CORNER).log
+
 # The junction tests read the extracted array and the model tests the
 # compiled model, so the netlists come first.
 tcltest: netlists
@@ -100,6 +125,7 @@ tcltest: netlists
 	tclsh tests/edges.tcl
 	tclsh tests/model.tcl
 	tclsh tests/fit.tcl
+	tclsh tests/datasheet.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -34,7 +34,7 @@ proc oscrun::deck {root overrides} {
             }
         } elseif {$name eq "vref"} {
             if {![regsub -line {^\.param vref=.*$} $header ".param vref=$value" header]} {
-                error "no .param vref in $env(SIGNOFF_HEADER)"
+                error "no .param vref line in $env(SIGNOFF_HEADER)"
             }
         } elseif {![regsub -line "^\\.param $name=.*\$" $bench ".param $name=$value" bench]} {
             error "$file has no .param $name"
