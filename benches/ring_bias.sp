@@ -5,7 +5,10 @@
 .param vsupply={vdd}
 
 .include spice/badgiro.spice
-.tran 2u {tstop} 0 200u
+* Without the array's load on vg, a 200 us step left ngspice short of a time
+* step at an output edge in 3 of 54 runs over temperature, supply and current.
+* At 100 us none of them failed, and the frequency moved by 0.15% at most.
+.tran 2u {tstop} 0 100u
 .option method=gear trtol=0.2
 
 * The run stops at the fourth rising edge of the output.

@@ -26,7 +26,7 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     parameter real tc_leak = 0.0299114;             // 1/K
     parameter real i_leak_junction = -2.91687e-15;  // A
     parameter real vref0 = 1.45;                    // V
-    parameter real v_gidl = 0.1 from (0:inf);       // V, slope of the array current with vref
+    parameter real v_gidl = 0.103 from (0:inf);     // V, from 0.99%/mV of frequency against vref at tt
     parameter real vbit = 0.02 from (0:inf);        // V, width of a trim pin's threshold
 
     // CHARGE PER PERIOD
