@@ -260,3 +260,54 @@ Tests on a clean tree
 read ``build/layout/gidl_source.spice`` and ``build/extracted/gidl_source.spice``,
 which only ``make netlists`` writes, and a working tree with an old build had
 hidden it. ``tcltest`` now depends on ``netlists``.
+
+Ring bench with a fixed sink
+----------------------------
+
+The model takes the ring and buffer's frequency against the current drawn
+from ``vg``, so its block bench replaces the array by a sink. A sink of fixed
+current (a long nfet mirror fed from a bench source) made the clamp loop
+oscillate at tt: ``vg`` swung between 0.84 and 1.75 V and the output ran at
+150 Hz. The array's own conductance on ``vg`` (its current e-folds in about
+0.1 V) is what keeps the second pole of the loop away, and a current sink has
+none. The bench's sink now follows ``vg`` as the array does, e-folding in
+0.1 V, and the real clamp holds ``vg`` within 0.4 mV with it. The sink first
+referred the exponent to ``v(vref)``, which is 0 V at the start of the ramp,
+so it drew its full current before the supply was up, and the first
+operating point put ``vg`` at -89 kV. It now refers to vref's final value.
+
+The ring bench also failed with "timestep too small" at an output edge in 3 of
+54 runs over temperature, supply and current with a 200 us maximum step, where
+the whole circuit, whose ``vg`` carries the array, never did. At 100 us none
+of the 54 failed and the frequency moved by 0.15% at most, so the ring bench
+uses 100 us.
+
+Model start-up and fold crossing
+--------------------------------
+
+The first model started from a kick of its integrator by the supply ramp.
+With Gear's long steps the comparator stayed on its unstable middle branch
+through the ramp, so the output followed vdd and the first edge came at an
+arbitrary time. Below ``v_start`` (1 V) the integrator now stands still and an
+offset leaves the comparator only its low state, so the output is held low
+during the ramp, as ``kick_b`` holds the transistors' output. Long steps also
+let Newton jump to the other branch before ``x`` reached the fold, which
+shortened the period by up to 20% at large maximum steps and by 0.04% at
+20 us. The model bounds its next step to a quarter of the time left to the
+fold (``$bound_step``), and the period is then within 6e-5 of ``1/freq`` up to
+700 Hz (``tests/model.tcl``).
+
+Model temperature between the fitted points
+-------------------------------------------
+
+The model is fitted at 0, 27 and 70 C, and the array's current per unit grows
+by 12% from 45 to 70 C through its junctions. With a junction activation
+energy of 1 eV the fitted unit current at 45 C came out 0.35 to 0.53% below
+the array bench's, and with 0.8 eV within 0.16% at tt, ss and ff, so the fit
+uses 0.8 eV. The array's code-independent leakage is not smooth in
+temperature (0.11, 0.57, -0.27 and 1.16 pA at 0, 27, 45 and 70 C at tt, from a
+line through codes 0, 32 and 63), because it holds the floating ``sd`` nodes of
+the switched-off groups. Its interpolation leaves the model's array current at
+code 0 and 45 C 2 to 4% from the bench's. At the trimmed codes the model's
+frequency over 0 to 70 C stays within 1.9% of the transistors' (the datasheet's
+model accuracy table).

@@ -101,8 +101,9 @@ CI's three corners are in `doc/crossings.rst`.
 ## Tools and set-up
 
 The project needs `signoff`, the sign-off command installed on the project's
-machines, and the tools that it drives: xschem, ngspice 45, tclsh, Magic 8.3 and the
-sky130A kit under `$PDK_ROOT`. `signoff run` judges every row of
+machines, and the tools that it drives: xschem, ngspice 45, tclsh, Magic 8.3,
+OpenVAF (which compiles the Verilog-A model at build time) and the sky130A kit
+under `$PDK_ROOT`. `make sweeps` also needs gnuplot (Debian's `gnuplot-nox`). `signoff run` judges every row of
 `signoff/badgiro.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed, with its reason, in `signoff/pending`, which the tests print.
@@ -120,10 +121,16 @@ and prints `signoff/pending` whatever the verdict. `make osc` leaves out the
 30 mismatch samples of the mismatch row, which only `signoff run` simulates.
 The trim bench prints each code's frequency as its run ends.
 
-`make test` is the test command. `make unit` runs the unit characterisation
-(`doc/unit.rst`), and `make crossings` runs the shortest bench of each block
-at the corners beyond CI's three (`doc/crossings.rst`), four at a time
-(`CROSSING_JOBS=N` sets how many).
+`make test` is the test command. It runs the Tcl tests (trim search, array
+junctions, edge count, model, model fit and the datasheet scripts) before
+`signoff run`. Four more targets run outside CI:
+
+| target | what it runs |
+| --- | --- |
+| `make unit` | the unit characterisation (`doc/unit.rst`) |
+| `make crossings` | the shortest bench of each block at the corners beyond CI's three (`doc/crossings.rst`), four at a time (`CROSSING_JOBS=N`) |
+| `make sweeps` | the model bench at each corner, then the fitted model over every code, 0 to 70 C and 1.62 to 1.98 V, into `doc/sweeps/` and the plots of the datasheet |
+| `make datasheet-runs` | frequency against vref, the starve current noise and the jitter estimate, at `DATASHEET_CORNER` (tt by default) |
 
 ## Layout of the repository
 
@@ -132,8 +139,9 @@ at the corners beyond CI's three (`doc/crossings.rst`), four at a time
 | xschem/ | leaf schematics and symbols, drawn and edited as sheets; the regular `gidl_source` and `ring` sheets are typed out by `scripts/gidl_source.tcl` and `scripts/ring.tcl`, with the helpers of `scripts/sheet.tcl` |
 | layout/ | Magic Tcl scripts that draw the cells from the kit's devices (`make layout`) |
 | spice/ | hand-written top level |
+| model/ | Verilog-A model, compiled by OpenVAF into `build/model/` |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
-| scripts/ | trim search, oscillator runner, the generators of the schematics |
+| scripts/ | trim search, bench runner, model runner and fit, sweeps, jitter estimate, the generators of the schematics |
 | signoff/ | configuration, the locked limits, the pending list |
-| tests/ | trim search tests, their cases, planted faults |
-| doc/ | unit characterisation, crossings, design review, design notes, layout pictures |
+| tests/ | Tcl tests, their cases, planted faults |
+| doc/ | datasheet, unit characterisation, crossings, design review, design notes, model sweeps, plots and layout pictures |
