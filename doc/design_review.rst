@@ -9,7 +9,8 @@ revised plan, the schematics, the benches and the tool sources, and cases
 DR-12, DR-17 and DR-18 come from logs and runs. Each case below names the
 test or run that covers it and its result in the last ``signoff run`` of
 each configuration (extracted array and mirror, the other blocks from their
-schematics).
+schematics), as ``.ci/run`` ran them on a clean clone on 2026-12-25: both
+ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -79,10 +80,15 @@ schematics).
      - The first planted faults did not fail any row.
      - medium
      - Faults are a PMOS starve gate tied to vdd and the trim5 group wired to
-       the trim4 pin.
-     - the two ``[[fault]]`` entries of ``signoff/badgiro.toml`` and the
-       layout fault of DR-13
-     - all three faults caught in the last runs
+       the trim4 pin. The model bench reads the array through the top level's
+       GIDL source, so the trim5 slip also reaches the model.
+     - the three ``[[fault]]`` entries of ``signoff/badgiro.toml`` (the trim5
+       slip once against function_typical and once against
+       model_agreement) and the layout fault of DR-13
+     - all four faults caught; with the trim5 slip the model's code-32
+       figure moved from 11.25 to 9.36 Hz at tt (18.08 to 15.01 Hz at
+       ss_cold, 8.22 to 6.87 Hz at ff_hot) and model_agreement failed at
+       65.6 to 69.2%
    * - DR-9
      - OTA offset moves the array current about 1% per mV.
      - medium
@@ -170,8 +176,12 @@ schematics).
      - The transistors step on from the model's code until the error
        changes sign and take the nearer code of the pair.
      - trim search cases at 1.045 and 0.955 times the model sweep
-     - open: the model is not built yet (``model_veriloga`` in
-       ``signoff/pending``)
+       (``tests/all.tcl``); trim bench at every corner
+     - held: both cases return the true nearest code (43 and 50, where the
+       model alone picks 46). The model picked codes 25, 10 and 47 and the
+       transistors chose 25, 11 and 47 (tt, ss, ff) in two runs each;
+       trim_accuracy met, 0.98% worst (ss); model_agreement met, 0.85%
+       worst (tt)
    * - DR-16
      - With the n-well diode out of the drawn array, the clamp benches saw
        no well diode while the top level did, and the well capacitance
@@ -203,4 +213,5 @@ schematics).
      - Every control block ends with ``quit``.
      - one "Initial Transient Solution" pass in each log; CI wall time
      - one pass in each osc log (two in each startup log, one for each
-       code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after
+       code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after,
+       and 20.1 min once the model bench and its fault were added

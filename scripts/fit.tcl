@@ -140,6 +140,20 @@ proc fit::array {table} {
         i_leak $leak tc_leak [expr {$leak == 0 ? 0.0 : $leak_slope / $leak}] i_leak_junction $leak_junction]
 }
 
+# Conditions (vdd, temp) of charge whose element at index equals value: the
+# other element and the charge over scale, as two lists.
+proc fit::slice {charge index value scale} {
+    set xs {}
+    set ys {}
+    dict for {condition charge_value} $charge {
+        if {[lindex $condition $index] == $value} {
+            lappend xs [lindex $condition [expr {1 - $index}]]
+            lappend ys [expr {$charge_value / $scale}]
+        }
+    }
+    return [list $xs $ys]
+}
+
 # RING
 # runs is a list of dicts with vdd, temp, ivg (A) and freq (Hz). Runs at two
 # currents under one condition give the exponent, and the charge per period
@@ -193,15 +207,7 @@ proc fit::ring {runs vdd temp} {
     }
 
     # SUPPLY AT THE CORNER TEMPERATURE
-    set supplies {}
-    set values {}
-    dict for {condition value} $charge {
-        lassign $condition run_vdd run_temp
-        if {$run_temp == $temp} {
-            lappend supplies $run_vdd
-            lappend values $value
-        }
-    }
+    lassign [slice $charge 1 $temp 1.0] supplies values
     if {[llength $supplies] == 0} {
         error "no ring runs at the corner temperature, $temp C"
     }
@@ -213,15 +219,7 @@ proc fit::ring {runs vdd temp} {
     set supply_factor [expr {1 + $qv1 * $dv + $qv2 * $dv ** 2}]
 
     # TEMPERATURE AT THE CORNER SUPPLY
-    set temps {}
-    set values {}
-    dict for {condition value} $charge {
-        lassign $condition run_vdd run_temp
-        if {$run_vdd == $vdd} {
-            lappend temps $run_temp
-            lappend values [expr {$value / $supply_factor}]
-        }
-    }
+    lassign [slice $charge 0 $vdd $supply_factor] temps values
     if {[llength $temps] == 0} {
         error "no ring runs at the corner supply, $vdd V"
     }

@@ -1,17 +1,13 @@
 # Cycle-to-cycle jitter of the ring, estimated from the starve current noise of benches/noise.sp.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval jitter {
+    namespace import ::files::*
     variable pi [expr {acos(-1.0)}]
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     variable stages 9
-}
-
-proc jitter::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # INPUTS

@@ -1,24 +1,14 @@
 # Frequency equation and ngspice runs of the Verilog-A model in model/badgiro.va.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval model {
+    namespace import ::files::*
     variable source [file join [file dirname [file dirname [file normalize [info script]]]] model badgiro.va]
     variable defaults {}
     variable jobs 2                     ;# ngspice sessions side by side
     variable k_boltzmann 8.617333262e-5 ;# eV/K
     variable t0 300.15                  ;# K
-}
-
-proc model::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # A plain decimal number, as ngspice reads it on a .model line.

@@ -1,20 +1,10 @@
 # Runs benches/osc.sp, or another deck, under the sign-off header with parameter overrides.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval oscrun {
+    namespace import ::files::*
     variable jobs 4  ;# ngspice runs side by side, one thread each
-}
-
-proc oscrun::slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc oscrun::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # DECK

@@ -29,4 +29,5 @@ set xlabel "supply (V)"
 set ylabel "frequency at the trimmed code, 27 C (Hz)"
 set xrange [1.62:1.98]
 set autoscale y
+set key top right
 plot for [i=0:words(titles)-1] build."/plot_supply.dat" index i using 1:2 with linespoints pt 7 ps 0.6 lw 2 title word(titles, i+1)

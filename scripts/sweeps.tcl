@@ -1,7 +1,9 @@
 # Usage: tclsh scripts/sweeps.tcl BUILD DOC CORNER..., once each corner's model bench has run under BUILD/CORNER.
 
 set root [pwd]
+source [file join $root scripts files.tcl]
 source [file join $root scripts model.tcl]
+namespace import files::*
 source [file join $root scripts trim.tcl]
 
 lassign $argv build doc
@@ -9,7 +11,7 @@ file mkdir [file join $doc sweeps]
 set corners [lrange $argv 2 end]
 set osdi [file join $root build model badgiro.osdi]
 set target 10.0
-set generator "make sweeps (scripts/sweeps.tcl)"
+set generator "make sweeps (scripts/sweeps.tcl) on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
 
 # Every 5 C, and the trim temperature.
 set temps {}
@@ -20,19 +22,6 @@ set temps [lsort -integer [linsert $temps end 27]]
 set supplies {}
 for {set step 0} {$step <= 18} {incr step} {
     lappend supplies [format %.2f [expr {1.62 + 0.02 * $step}]]
-}
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The model bench leaves its fitted .model line, its header and its cells in its run folder.
@@ -53,12 +42,15 @@ proc fitted {folder} {
         }
         dict set parameters $name $value
     }
-    foreach file {header.spice cells.spice} {
+    foreach file {header.spice cells.spice command.log} {
         if {![file exists [file join $run $file]]} {
             error "no $file in $run"
         }
     }
-    return [list $run $parameters]
+    if {![regexp -line {^error_pct = (\S+)$} [slurp [file join $run command.log]] -> error]} {
+        error "no error_pct in [file join $run command.log]"
+    }
+    return [list $run $parameters $error]
 }
 
 proc run_points {folder run parameters points} {
@@ -66,11 +58,11 @@ proc run_points {folder run parameters points} {
     return [model::run $folder [file join $run header.spice] [file join $run cells.spice] $osdi $parameters $points]
 }
 
-set summary "corner,status,model_code,freq_hz,drift_pct,supply_ratio_min,supply_ratio_max,note\n"
+set summary "corner,status,model_error_pct,model_code,freq_hz,drift_pct,supply_ratio_min,supply_ratio_max,note\n"
 set curves {}
 foreach corner $corners {
     if {[catch {
-        lassign [fitted [file join $build $corner]] run parameters
+        lassign [fitted [file join $build $corner]] run parameters model_error
         set work [file join $build $corner sweeps]
 
         # CODE BY TEMPERATURE AT 1.8 V
@@ -123,14 +115,14 @@ foreach corner $corners {
         dict set curves $corner code $at27
         dict set curves $corner temp [dict map {temp freq} [dict get $table $code] {set freq}]
         dict set curves $corner trimmed $code
-        append summary "$corner,done,$code,[format %.4g $trimmed],[format %.3g [expr {100 * $drift}]],[format %.4f [tcl::mathfunc::min {*}$ratios]],[format %.4f [tcl::mathfunc::max {*}$ratios]],\n"
+        append summary "$corner,done,[format %.3g $model_error],$code,[format %.4g $trimmed],[format %.3g [expr {100 * $drift}]],[format %.4f [tcl::mathfunc::min {*}$ratios]],[format %.4f [tcl::mathfunc::max {*}$ratios]],\n"
         puts "$corner: code $code, [format %.4g $trimmed] Hz, drift [format %.3g [expr {100 * $drift}]]%"
     } message]} {
         puts stderr "$corner sweep failed: $message"
-        append summary "$corner,failed,,,,,,\"[string map {\" '} [lindex [split $message \n] 0]]\"\n"
+        append summary "$corner,failed,,,,,,,\"[string map {\" '} [lindex [split $message \n] 0]]\"\n"
     }
 }
-spit [file join $doc sweeps summary.csv] "# Model sweeps by corner, written by $generator\n$summary"
+spit [file join $doc sweeps summary.csv] "# Model sweeps by corner, written by $generator; model_error_pct is the model bench's error_pct at that corner\n$summary"
 
 # PLOT DATA
 # gnuplot reads one block of columns per corner, the blocks separated by two blank lines.

@@ -1,0 +1,597 @@
+Badgiro datasheet
+=================
+
+Badgiro is an always-on 10 Hz wake timer for SKY130. It draws about 1.1 nW
+from the core supply and gives a full-rail tick to one sky130_fd_sc_hd input,
+so the wake-up logic of a duty-cycled radio can run from it while the rest of
+the chip sleeps. Six static trim pins set the frequency to 10 Hz within 1% at
+every process corner.
+
+The frequency comes from a gate-induced drain leakage (GIDL) current. An array
+of thin-oxide pfet units has its gates and n-well on a node ``vg`` that a clamp
+holds at ``vref`` (1.45 V), and band-to-band tunnelling at the gate-drain
+overlap of each unit draws about 1.4 pA from ``vg``. The trim pins select 32 to
+95 units. A long-channel mirror copies the array current onto the bias lines
+``nb`` and ``pb``, which starve a nine-stage ring oscillator, and a starved
+Schmitt trigger turns the slow ring node into a clean output edge. The period
+is the ring's switched charge over the array current, so the frequency is
+close to proportional to the number of units.
+
+Block diagram
+-------------
+
+::
+
+   vref ──► clamp_ota ──► gate ──► mirror (pass ══ copy) ──► nb, pb ──► ring (9 stages) ──► schmitt_buffer ──► out
+                ▲  5 pF MIM to vdd   │ drain = vg                          ▲ kick, kick_b         ▲ nb, pb
+                └──── vg ◄───────────┴──► gidl_source (32 + 1+2+4+8+16+32 units) ◄── trim0..trim5
+   startup: pulls the gate down weakly, holds the ring nodes in one pattern and the output low until vg is up
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - vref
+     - analog input
+     - clamp reference, 1.45 V, a gate input with no DC current
+   * - trim0..trim5
+     - digital input
+     - static trim code, trim5 the most significant bit, high switches a group of units in
+   * - out
+     - digital output
+     - wake tick, full rail, for one sky130_fd_sc_hd input
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - Reference, vref
+     -
+     - 1.45
+     -
+     - V
+   * - Load on out
+     -
+     - one sky130_fd_sc_hd__inv_1 input
+     -
+     -
+
+Electrical characteristics
+--------------------------
+
+Each figure comes from one of these sources:
+
+- extracted core: the whole circuit in ngspice, with the array and the mirror
+  from their extracted layout and the clamp OTA, startup, ring and buffer
+  from their schematics with estimated wire loads;
+- schematic: the block's schematic alone;
+- model: the Verilog-A model fitted at that corner;
+- estimate: a hand calculation on simulated figures.
+
+"Min" and "max" are over the three sign-off corners tt (27 C, 1.8 V), ss_cold
+(ss, 0 C, 1.62 V) and ff_hot (ff, 70 C, 1.98 V), with the corner in
+parentheses, and "typ" is tt. Rows marked CI come from ``signoff run
+signoff/badgiro.toml`` as ``.ci/run`` ran it on a clean clone on 2026-12-25
+(SIGNOFF PASS). Rows marked DS come from ``make datasheet-runs`` at each
+corner on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 7 14
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source, run
+   * - Frequency, untrimmed
+     - code 32
+     - 8.21 (ff_hot)
+     - 11.19
+     - 18.11 (ss_cold)
+     - Hz
+     - extracted core, CI
+   * - Trimmed frequency
+     - 27 C, 1.8 V, code from the trim search
+     - 9.95 (tt)
+     - 9.95
+     - 10.10 (ss)
+     - Hz
+     - extracted core, CI
+   * - Trim error
+     - as above, against 10 Hz
+     - 0.27 (ff)
+     - 0.54
+     - 0.98 (ss)
+     - %
+     - extracted core, CI
+   * - Trim code
+     - as above
+     - 11 (ss)
+     - 25
+     - 47 (ff)
+     -
+     - extracted core, CI
+   * - Drift over 0 to 70 C
+     - trimmed code, 1.8 V, largest change from 27 C
+     - 8.2 (ss)
+     - 11.0
+     - 15.4 (ff)
+     - %
+     - extracted core, CI
+   * - f(vdd) / f(1.8 V), lowest
+     - code 32, vdd 1.62 to 1.98 V
+     - 0.880 (ss_cold)
+     - 0.884
+     - 0.886 (ff_hot)
+     -
+     - extracted core, CI
+   * - f(vdd) / f(1.8 V), highest
+     - as above
+     - 1.159 (ff_hot)
+     - 1.165
+     - 1.168 (ss_cold)
+     -
+     - extracted core, CI
+   * - Duty cycle
+     - code 32
+     - 50.67 (ff_hot)
+     - 50.70
+     - 50.80 (ss_cold)
+     - %
+     - extracted core, CI
+   * - Output swing
+     - code 32, share of vdd
+     - 100.0
+     - 100.0
+     - 100.1 (ss_cold)
+     - %
+     - extracted core, CI
+   * - Output edge, 10 to 90%
+     - at the hd input, slower of rise and fall
+     - 0.012 (ss_cold)
+     - 0.057
+     - 0.194 (ff_hot)
+     - us
+     - extracted core, CI
+   * - Supply power
+     - code 32, with the hd load
+     - 1.127 (tt)
+     - 1.127
+     - 1.306 (ss_cold)
+     - nW
+     - extracted core, CI
+   * - Start-up time
+     - after a 1 ms supply ramp, codes 0 and 63, to the first full-rail edge
+     - 13.9 (ss_cold)
+     - 97.7
+     - 125.1 (ff_hot)
+     - ms
+     - extracted core, CI
+   * - Recovery of vg
+     - to 3 mV after a 10 us supply step across 1.62 to 1.98 V
+     - 4.0 (ss_cold)
+     - 4.8
+     - 6.9 (ff_hot)
+     - ms
+     - extracted core, CI
+   * - Frequency after a 5 ms supply dip to 0.5 V
+     - over the undisturbed frequency
+     - 0.9999 (ss_cold)
+     -
+     - 1.022 (tt)
+     -
+     - extracted core, CI
+   * - Clamp phase margin
+     - worse of codes 0 and 63
+     - 52.1 (ff_hot)
+     - 56.9
+     - 57.3 (ss_cold)
+     - deg
+     - extracted array and mirror, CI
+   * - Starve current over idle leakage
+     - one ring stage, code 0, 70 C
+     - 73 (ff)
+     - 110
+     - 156 (ss)
+     -
+     - schematic, CI
+   * - Frequency sigma over mean
+     - code 32, 30 mismatch samples, tt only
+     -
+     - 0.045
+     -
+     -
+     - extracted core, CI
+   * - Frequency against vref
+     - code 32, about 1.45 V
+     - 0.85 (ff_hot)
+     - 0.99
+     - 1.01 (ss_cold)
+     - %/mV
+     - extracted core, DS
+   * - Cycle-to-cycle jitter, rms
+     - code 32
+     - 30.5 (ss_cold)
+     - 45.9
+     - 58.6 (ff_hot)
+     - us
+     - estimate from .noise, DS
+   * - Model against transistors
+     - codes 0, 32 and 63, largest error
+     - 0.21 (ff_hot)
+     - 0.85
+     - 0.85 (tt)
+     - %
+     - model and extracted core, CI
+
+The power row of the specification is stated at tt only. The supply ratio at
+tt (16.5% at 1.62 V) misses the specification's 10% stretch goal, because the
+ring's trip points sit at fixed offsets from the rails.
+
+Plots
+-----
+
+The three plots below come from ``make sweeps`` (``scripts/sweeps.tcl`` and
+``scripts/sweeps.gp``) on 2026-12-25. Each corner's model was fitted by the
+model bench at that corner, and then swept, so the curves are the model's.
+Their tables are in ``doc/sweeps/``.
+
+.. figure:: frequency_code.png
+
+   Frequency against trim code at 27 C and 1.8 V (model). Each code adds one
+   unit, so a step is 1/(32 + code) of the frequency, 3.1% at code 0 and
+   1.05% at code 63.
+
+.. figure:: frequency_temperature.png
+
+   Frequency against temperature at the code that the model picks at 27 C
+   and 1.8 V (model). The rise above 45 C is the p+ to n-well junctions of
+   the array, which grow 118 times from 27 to 70 C (``doc/unit.rst``) while
+   the GIDL stays flat.
+
+.. figure:: frequency_supply.png
+
+   Frequency against supply at the same code and 27 C (model).
+
+The model follows the transistors over temperature. At the codes that the
+trim search chose, the model's sweep (make sweeps) and the trim bench's
+transistor runs (CI) compare as follows, model against transistors:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner, code
+     - 0 C
+     - 27 C
+     - 45 C
+     - 70 C
+   * - tt, 25
+     - 10.140 against 10.112 Hz (+0.28%)
+     - 10.000 against 9.946 Hz (+0.54%)
+     - 10.031 against 9.855 Hz (+1.79%)
+     - 11.002 against 11.044 Hz (-0.38%)
+   * - ss, 11
+     - 10.316 against 10.370 Hz (-0.52%)
+     - 10.161 against 10.098 Hz (+0.62%)
+     - 10.155 against 10.109 Hz (+0.46%)
+     - 10.854 against 10.923 Hz (-0.63%)
+   * - ff, 47
+     - 10.043 against 10.145 Hz (-1.01%)
+     - 9.956 against 9.973 Hz (-0.17%)
+     - 10.062 against 9.995 Hz (+0.67%)
+     - 11.465 against 11.508 Hz (-0.37%)
+
+Layout
+------
+
+Only the array and the mirror are drawn. Both are clean in Magic DRC and
+netgen LVS (``signoff run signoff/badgiro_core.toml``, CI).
+
+.. figure:: gidl_source_layout.png
+
+   ``gidl_source``: 95 units and a ring of dummies in one n-well on ``vg``,
+   each trim group spread about the centre, the thick-oxide switches outside
+   the well.
+
+.. figure:: mirror_layout.png
+
+   ``mirror``: six pass and six copy devices interdigitated in one row with
+   end dummies, each W=4 L=12 diode beside its copy.
+
+How to trim
+-----------
+
+The code is set once, at 27 C and 1.8 V, and held static on the trim pins.
+The frequency is close to proportional to 32 + code, so one measurement at
+code 32 gives a first code, about 64 x 10 Hz / f32 - 32. From there the code
+is stepped by one towards 10 Hz until the error changes sign, and the nearer
+code of the last two is kept. The trim bench does the same in simulation,
+with the fitted model's sweep in place of the first measurement. It chose
+codes 25 (tt), 11 (ss) and 47 (ff) in two transistor runs each, where the
+model alone picked 25, 10 and 47 (CI). A step is at most 3.1%, so the code
+nearest 10 Hz is always within 1.6%.
+
+Porting note
+------------
+
+The technique comes from "Ultrasmall Area and Ultralow Frequency
+Ring-oscillator Using GIDL Current for IoT Edge Applications" (Du et al.,
+section 2), where NMOS units with a negative gate bias from off chip starve a
+nine-stage current-starved ring in 0.18 um CMOS. These changes were made for
+this kit:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Change
+     - Reason
+   * - The specified nfet_01v8 unit (gate at ground, source and drain on the
+       clamped node, body in an isolated p-well over deep n-well) is replaced
+       by its PMOS dual: four pfet_01v8 fingers, W=0.42 L=0.2, with gate and
+       n-well on ``vg`` and source and drain at ground.
+     - Every nfet_01v8 bin of the kit sets agidl = 0, so in ngspice the
+       specified unit conducts only junction leakage (0.46 fA a finger at
+       27 C, rising 110 times at 70 C) and cannot set a bias current. The
+       pfet_01v8 W=0.42 L=0.2 bin carries fitted GIDL parameters and gives
+       343 fA a finger at 1.45 V with 9.7% junction share at 70 C
+       (``doc/unit.rst``). The n-well is the pfet's own isolated body, so no
+       deep n-well is needed.
+   * - A clamp holds the units' gate-to-diffusion voltage at vref = 1.45 V,
+       in place of the negative gate bias from off chip.
+     - The chip has no negative rail, and the thin oxide allows no more than
+       about the supply from gate to drain. GIDL is exponential in that
+       voltage, about 1% of frequency per mV, so the node is held by a clamp
+       rather than left on the supply.
+   * - Six binary trim pins select 32 to 95 units, in place of the control
+       voltage.
+     - In this kit the unit current moves with the active-width shift of its
+       bin, to 1.34 times typical at ss and 0.73 times at ff. Code 32 runs
+       near 11 Hz at tt, so the range reaches 10 Hz at both ends.
+   * - The clamp uses a subthreshold five-transistor OTA with a long NMOS
+       pair and a pfet_01v8_lvt pass stack, with the pass gate as the
+       dominant pole.
+     - A standard pfet pass device needs too much gate-source voltage at
+       1.62 V and sub-nanoampere current, and ``vg`` cannot carry the
+       dominant pole (design review DR-3 and DR-4).
+   * - A startup block holds the ring in one pattern and the output low until
+       ``vg`` is up.
+     - At its operating point a starved ring can sit with every node at one
+       voltage and never start at code 0, and an unheld output gave a false
+       tick at power-up (DR-7 and DR-17).
+   * - The output stage is a starved Schmitt trigger, a middle inverter
+       limited to 5 to 7 nA and a full-rail inverter.
+     - The starved ring node slews at about 0.05 V/us, and an unstarved
+       inverter would conduct for microseconds on each edge (DR-6).
+   * - The trim switches are thick-oxide nfet_g5v0d10v5 devices, two in
+       series.
+     - Thin-oxide switches leaked up to 1.6 pA at code 0 and 70 C, a drift
+       that trim cannot remove.
+
+Frequency against vref
+----------------------
+
+The clamp copies ``vref`` onto the units, so the reference sets the
+frequency. These runs are the whole circuit at code 32 (``make
+datasheet-runs``, extracted core, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 24
+
+   * - Corner
+     - 1.40 V
+     - 1.425 V
+     - 1.45 V
+     - 1.475 V
+     - 1.50 V
+     - Sensitivity at 1.45 V
+   * - tt
+     - 6.72 Hz
+     - 8.73 Hz
+     - 11.19 Hz
+     - 14.27 Hz
+     - 18.06 Hz
+     - 0.99 %/mV
+   * - ss_cold
+     - 10.87 Hz
+     - 14.05 Hz
+     - 18.11 Hz
+     - 23.23 Hz
+     - 29.83 Hz
+     - 1.01 %/mV
+   * - ff_hot
+     - 5.45 Hz
+     - 6.64 Hz
+     - 8.21 Hz
+     - 10.13 Hz
+     - 12.44 Hz
+     - 0.85 %/mV
+
+About 1% per mV asks this of a reference for the clamp. A fixed error of the
+reference is trimmed out with the rest at 27 C, but each mV of it uses about
+1% of the trim range. What trim cannot remove, its drift over 0 to 70 C, its
+supply dependence and its ageing, must stay inside the share of the 3% trim
+window that is given to it. A third of the window leaves about 1 mV, which is
+14 uV/K or about 10 ppm/K over 70 C. Each uV/sqrt(Hz) of white reference
+noise adds about 2.9 us rms to the cycle-to-cycle jitter, so a reference
+with less than about 5 uV/sqrt(Hz) from 1 to 100 Hz adds under 5% to it.
+
+Power-up
+--------
+
+The timer starts by itself from the supply ramp. While ``vg`` is low the
+startup block pulls the pass gate down through a weak device, holds the ring
+nodes in one alternating pattern and holds ``out`` low. Once ``vg`` reaches
+its band the hold is released and the ring starts. ``out`` gives no edge
+before the ring has moved, and the first full-rail edge comes 13.9 ms
+(ss_cold) to 125.1 ms (ff_hot) after the end of a 1 ms ramp (extracted core,
+CI). After a 5 ms dip of the supply to 0.5 V the timer restarts at its
+frequency within 2.2%, and after a 10 us supply step across the range ``vg``
+returns within 3 mV in 6.9 ms or less.
+
+The model holds ``out`` low while the supply is below 1 V and starts on the
+ramp, so its first edge comes earlier than the transistors' (23 ms at code
+32, tt). A deck must ramp the model's supply from below 1 V, because a
+transient that starts with the supply already up leaves it at its unstable
+middle point.
+
+Jitter
+------
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so this is an estimate. ``benches/noise.sp`` holds the bias chain
+at its operating point at code 32 and runs ``.noise`` on the drain current of
+one n and one p starve device from 0.01 Hz to 100 kHz. ``scripts/jitter.tcl``
+then integrates the spectra: each device's own noise over its charging
+interval, one eighteenth of the period, and the noise shared by every stage
+through the bias lines as frequency noise, both weighted for the difference
+of two successive periods. The array's shot noise (2qI) is added by hand,
+because the kit's BSIM4 gives GIDL no noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - Corner
+     - Period
+     - Own devices
+     - Shared bias noise
+     - Cycle to cycle, rms
+     - Of the period
+   * - tt
+     - 89.35 ms
+     - 19.9 us
+     - 41.3 us
+     - 45.9 us
+     - 514 ppm
+   * - ss_cold
+     - 55.22 ms
+     - 13.1 us
+     - 27.4 us
+     - 30.5 us
+     - 552 ppm
+   * - ff_hot
+     - 121.8 ms
+     - 25.8 us
+     - 52.5 us
+     - 58.6 us
+     - 481 ppm
+
+The total also holds a bound of 2.0 to 3.7 us for the thermal noise left on
+each ring node as its interval starts. The shared noise of the bias chain
+dominates, and at 1 Hz the nb diode of
+the mirror and the starve device itself give most of the n current's noise.
+Left out are the GIDL's own flicker or telegraph noise, the noise of vref,
+of the supply and of the Schmitt buffer (1 mV of trip-point noise is about
+5.5 us at the ring tap's slew), and mismatch.
+
+Behavioural model
+-----------------
+
+``model/badgiro.va`` is a Verilog-A model with the IP's pins, compiled by
+OpenVAF at build time into ``build/model/badgiro.osdi``. It computes the array
+current from the code, the temperature and vref, the frequency as that
+current over a charge per period that depends on supply and temperature, and
+the edges from a continuous integrator and a hysteretic comparator made of
+smooth currents. The output swings rail to rail through 3.8 Mohm, and the
+supply draws 7 times the array current. Its defaults are the fit at tt. The
+model bench writes each corner's fit as a ``.model`` line
+(``badgiro.model`` in its run folder), and a deck uses it as follows:
+
+::
+
+   .model badgiro_fit badgiro i_gidl=1.38264e-12 ...
+   N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 out badgiro_fit
+   .control
+   pre_osdi build/model/badgiro.osdi
+   ...
+
+.. list-table:: Model parameters
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Parameter
+     - tt fit
+     - Meaning
+   * - i_gidl, tc_gidl
+     - 1.383 pA, -7.3e-5 /K
+     - GIDL current of one unit at 27 C and its temperature slope
+   * - i_junction, ea
+     - 3.59 fA, 0.8 eV
+     - junction current of one unit at 27 C and its activation energy
+   * - i_leak, tc_leak, i_leak_junction
+     - 0.570 pA, 0.030 /K, -2.9 fA
+     - current that does not depend on the code
+   * - vref0, v_gidl
+     - 1.45 V, 0.103 V
+     - reference of the fit and the e-folding voltage of the array current
+   * - q0, qv1, qv2
+     - 7.93 pC, 0.758 /V, -0.118 /V^2
+     - charge per period at 27 C and 1.8 V, and its supply terms
+   * - qt1, qt2
+     - 6.9e-4 /K, -2.0e-6 /K^2
+     - temperature terms of the charge
+   * - beta, i_ref
+     - 1.022, 90 pA
+     - exponent of the frequency in the array current, about i_ref
+   * - i_supply_ratio
+     - 7.0
+     - supply current over array current
+
+The model bench fits these at each corner from block runs: the array
+current with the clamp at codes 0, 32 and 63 at 0, 27 and 70 C, and the
+ring and buffer's frequency against the current drawn from ``vg``, at 1.62,
+1.8 and 1.98 V at the corner's temperature and at 0, 27 and 70 C at its
+supply. It then runs the model and the whole circuit at codes 0, 32 and 63.
+
+What was not simulated
+----------------------
+
+- The kit draws no mismatch on GIDL, and BSIM4 4.5 has no temperature term
+  for it. The spread of the unit current between parts and any drift of the
+  GIDL itself are in no figure here, so the mismatch figure covers the
+  mirror, the clamp and the ring only, and the drift figure the junctions and
+  the ring only.
+- The clamp OTA, startup, ring and buffer are not drawn. They are simulated
+  from their schematics with estimated wire loads.
+- vref is an ideal source behind 10 kohm. An on-chip reference is later work.
+- The crossings beyond the three corners (sf, fs, ff at low supply, and the
+  MIM capacitors against the transistors) were run once outside CI
+  (``doc/crossings.rst``).
+- Noise is estimated as above, and ageing, substrate coupling and supply
+  noise were not simulated.

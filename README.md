@@ -41,15 +41,22 @@ units into the array to bring each part to 10 Hz.
 There is one mode. The timer starts by itself from the supply ramp and runs
 for as long as the supply is up.
 
+`model/badgiro.va` is a behavioural model of the timer with the same pins,
+for system simulation in ngspice. Its frequency is the array current over a
+charge per period, and its parameters are fitted at each corner from block
+runs of the transistors. The datasheet, `doc/datasheet.rst`, has the
+electrical characteristics, the plots, how to trim, the porting note and the
+model's use.
+
 ## Results
 
 The figures below come from `signoff run signoff/badgiro.toml` and
 `signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a fresh
 clone of main with an empty HOME on 2026-12-25, on one 8-core machine (the
-clone had no locked limits beside it, so the lock comparison did not run). The first
-ended SIGNOFF OPEN with only model_agreement open, the second SIGNOFF PASS.
-"Worst" is the worst corner of tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and
-ff_hot (70 C, 1.98 V).
+clone had no locked limits beside it, so the lock comparison did not run).
+Both ended SIGNOFF PASS. "Worst" is the worst corner of tt (27 C, 1.8 V),
+ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The datasheet,
+`doc/datasheet.rst`, gives the minimum, typical and maximum of each figure.
 
 Every bench of the whole circuit simulates the drawn array and mirror from
 their extracted netlists (the array with each finger's own junction, see
@@ -63,7 +70,7 @@ figure includes.
 | --- | --- | --- | --- | --- |
 | function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.19 Hz | tt | extracted array and mirror, other blocks schematic |
 | function_corners, f at code 32 | 6.7 to 20 Hz | 8.21 Hz (18.11 Hz at ss_cold) | ff_hot | extracted array and mirror, other blocks schematic |
-| trim_accuracy, error at the chosen code | at most 3% | 0.98% (codes 25, 11, 47) | ss_cold | extracted array and mirror, other blocks schematic |
+| trim_accuracy, error at the chosen code | at most 3% | 0.98% (codes 25, 11, 47) | ss_cold | extracted array and mirror, other blocks schematic; code picked by the model, then stepped on the transistors |
 | trim_tempco, drift over 0 to 70 C | at most 25% | 15.4% | ff_hot | extracted array and mirror, other blocks schematic |
 | supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.880 | ss_cold | extracted array and mirror, other blocks schematic |
 | supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.168 | ss_cold | extracted array and mirror, other blocks schematic |
@@ -72,7 +79,7 @@ figure includes.
 | output_duty | 40 to 60% | 50.8% | ss_cold | extracted array and mirror, other blocks schematic |
 | power, code 32 with the hd load | at most 20 nW | 1.127 nW | tt | extracted array and mirror, other blocks schematic |
 | mismatch, sigma/mean of 30 samples | at most 0.10 | 0.045 | tt | extracted array and mirror (no mismatch drawn on the kit's GIDL), other blocks schematic |
-| model_agreement | at most 5% | not built | | open in `signoff/pending` |
+| model_agreement, codes 0, 32 and 63 | at most 5% | 0.85% (0.46% ss_cold, 0.21% ff_hot) | tt | Verilog-A model fitted at the corner, against the extracted array and mirror with the other blocks schematic |
 | clamp_stability, phase margin | at least 45 deg | 52.07 deg | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
 | startup, codes 0 and 63 | at most 300 ms | 125.1 ms | ff_hot | extracted array and mirror, other blocks schematic |
 | leakage_ratio at 70 C | at least 10 | 73.4 | ff_hot | ring stage schematic |
@@ -82,21 +89,27 @@ figure includes.
 | array_current (own row, core), current per unit at codes 0, 32 and 63 against the schematic's | at most 2% | 1.84% | ff_hot | extracted array |
 | mirror_ratio (own row, core), I(nb)/I(vg) | at most 1% | 0.64% | ss_cold | extracted mirror |
 
-DRC and LVS of the drawn array and mirror are clean, and all three planted
-faults were caught: the trim5 group on the trim4 pin (function_typical), a
-PMOS starve gate on vdd (startup) and one fixed unit strapped to the trim0
-line (lvs). The osc bench at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and
-an edge of 0.057 us (10 to 90% at the hd input, the slower of rise and fall),
-with 1.3 pA of average current in the hd load.
+DRC and LVS of the drawn array and mirror are clean, and all four planted
+faults were caught: the trim5 group on the trim4 pin, once against
+function_typical and once against model_agreement (the model's code-32
+figure fell from 11.25 to 9.36 Hz at tt), a PMOS starve gate on vdd
+(startup) and one fixed unit strapped to the trim0 line (lvs). The osc bench
+at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and an edge of 0.057 us (10 to
+90% at the hd input, the slower of rise and fall), with 1.3 pA of average
+current in the hd load.
 
-In that run the trim bench took 487 s (tt), 490 s (ss_cold) and 527 s
-(ff_hot) of wall time, and `.ci/run` took 923 s (15.4 minutes) from the
-package install to the printed pending list, against 27 minutes before every
-deck ran its transient once.
+The trim search sweeps the fitted model over all 64 codes, and the
+transistors then step from the model's code. The model picked codes 25, 10
+and 47 and the transistors chose 25, 11 and 47 (tt, ss, ff), each in two
+whole-circuit runs. In that run the trim bench took 327 s (tt), 295 s
+(ss_cold) and 332 s (ff_hot) of wall time, the model bench 179 s, 206 s and
+331 s, and `.ci/run` took 1208 s (20.1 minutes) from the package install to
+the printed pending list.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
-CI's three corners are in `doc/crossings.rst`.
+CI's three corners are in `doc/crossings.rst`, and the model's sweeps over
+code, temperature and supply in `doc/sweeps/` and the datasheet.
 
 ## Tools and set-up
 
