@@ -16,13 +16,12 @@ if {[catch {
     # ARRAY CURRENT OVER TEMPERATURE
     set runs {}
     foreach temp $temps {
-        lappend runs "array_${temp}C" [list deck benches/array_clamped.sp temp $temp needs {i0_pa i32_pa i63_pa}]
+        lappend runs "array_${temp}C" [fit::array_run [list temp $temp]]
     }
     set table {}
     foreach temp $temps figures [oscrun::run_all $runs] {
-        foreach code $codes {
-            set current [expr {1e-12 * [dict get $figures i${code}_pa]}]
-            dict set table $temp $code $current
+        dict set table $temp [fit::array_currents $figures]
+        dict for {code current} [dict get $table $temp] {
             puts "array at code $code and $temp C: [format %.4g $current] A"
         }
     }
@@ -43,10 +42,9 @@ if {[catch {
         foreach vdd $supplies {
             if {($temp == $corner_temp) || ($vdd == $corner_vdd)} {
                 foreach code {0 63} {
-                    set current [dict get $table $temp $code]
                     lappend conditions [list $vdd $temp]
-                    lappend runs "ring_${vdd}V_${temp}C_code$code" [list deck benches/ring_bias.sp \
-                        temp $temp vsupply $vdd ibias [format %.6gp [expr {1e12 * $current}]] needs {freq_hz ivg_pa}]
+                    lappend runs "ring_${vdd}V_${temp}C_code$code" \
+                        [fit::ring_run [dict get $table $temp $code] [list temp $temp vsupply $vdd]]
                 }
             }
         }
@@ -60,10 +58,10 @@ if {[catch {
     }
     set ring {}
     foreach condition $conditions figures [lrange $results 3 end] {
-        lassign $condition vdd temp
-        set current [expr {1e-12 * [dict get $figures ivg_pa]}]
-        lappend ring [dict create vdd $vdd temp $temp ivg $current freq [dict get $figures freq_hz]]
-        puts "ring at $vdd V and $temp C: [format %.4g $current] A, [dict get $figures freq_hz] Hz"
+        set point [fit::ring_point {*}$condition $figures]
+        lappend ring $point
+        puts "ring at [dict get $point vdd] V and [dict get $point temp] C:\
+            [format %.4g [dict get $point ivg]] A, [dict get $point freq] Hz"
     }
 
     # FIT

@@ -24,20 +24,14 @@ if {[catch {
     # MODEL AT THE TRIM CONDITION
     # Array current at codes 0, 32 and 63, and the ring at the currents of
     # codes 0 and 63, both at the trim temperature and supply.
-    set figures [oscrun::run array [list deck benches/array_clamped.sp needs {i0_pa i32_pa i63_pa}]]
-    set table {}
-    foreach code {0 32 63} {
-        dict set table $trim_temp $code [expr {1e-12 * [dict get $figures i${code}_pa]}]
-    }
+    set table [dict create $trim_temp [fit::array_currents [oscrun::run array [fit::array_run {}]]]]
     set runs {}
     foreach code {0 63} {
-        set current [format %.6gp [expr {1e12 * [dict get $table $trim_temp $code]}]]
-        lappend runs "ring_code$code" [list deck benches/ring_bias.sp ibias $current needs {freq_hz ivg_pa}]
+        lappend runs "ring_code$code" [fit::ring_run [dict get $table $trim_temp $code] {}]
     }
     set ring {}
     foreach figures [oscrun::run_all $runs] {
-        lappend ring [dict create vdd $trim_vdd temp $trim_temp ivg [expr {1e-12 * [dict get $figures ivg_pa]}] \
-            freq [dict get $figures freq_hz]]
+        lappend ring [fit::ring_point $trim_vdd $trim_temp $figures]
     }
     set parameters [dict merge [fit::array $table] [fit::ring $ring $trim_vdd $trim_temp]]
 

@@ -230,6 +230,32 @@ proc fit::ring {runs vdd temp} {
         qt1 [expr {$slope / $q0}] qt2 [expr {$curve / $q0}]]
 }
 
+# BLOCK RUNS
+# Overrides for oscrun::run of the clamped array at codes 0, 32 and 63, and
+# its currents (A) by code.
+proc fit::array_run {overrides} {
+    return [dict merge {deck benches/array_clamped.sp needs {i0_pa i32_pa i63_pa}} $overrides]
+}
+
+proc fit::array_currents {figures} {
+    set currents {}
+    foreach code {0 32 63} {
+        dict set currents $code [expr {1e-12 * [dict get $figures i${code}_pa]}]
+    }
+    return $currents
+}
+
+# Overrides for the ring and buffer drawing current (A) from vg, and the run
+# of fit::ring that its figures give.
+proc fit::ring_run {current overrides} {
+    set ibias [format %.6gp [expr {1e12 * $current}]]
+    return [dict merge [list deck benches/ring_bias.sp ibias $ibias needs {freq_hz ivg_pa}] $overrides]
+}
+
+proc fit::ring_point {vdd temp figures} {
+    return [dict create vdd $vdd temp $temp ivg [expr {1e-12 * [dict get $figures ivg_pa]}] freq [dict get $figures freq_hz]]
+}
+
 # AGREEMENT
 # Largest |model / transistors - 1| over the codes of transistors.
 proc fit::worst_error {model transistors} {

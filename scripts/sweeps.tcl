@@ -113,7 +113,7 @@ foreach corner $corners {
         }
         spit [file join $doc sweeps supply_$corner.csv] $text
         dict set curves $corner code $at27
-        dict set curves $corner temp [dict map {temp freq} [dict get $table $code] {set freq}]
+        dict set curves $corner temp [dict get $table $code]
         dict set curves $corner trimmed $code
         append summary "$corner,done,[format %.3g $model_error],$code,[format %.4g $trimmed],[format %.3g [expr {100 * $drift}]],[format %.4f [tcl::mathfunc::min {*}$ratios]],[format %.4f [tcl::mathfunc::max {*}$ratios]],\n"
         puts "$corner: code $code, [format %.4g $trimmed] Hz, drift [format %.3g [expr {100 * $drift}]]%"
@@ -127,7 +127,7 @@ spit [file join $doc sweeps summary.csv] "# Model sweeps by corner, written by $
 # PLOT DATA
 # gnuplot reads one block of columns per corner, the blocks separated by two blank lines.
 set plotted [dict keys $curves]
-foreach {kind column} {code code temp temp supply supply} {
+foreach kind {code temp supply} {
     set text ""
     foreach corner $plotted {
         append text "# $corner\n"

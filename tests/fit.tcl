@@ -86,6 +86,17 @@ proc typical_runs {} {
 expect "ring at one condition gives its exponent" {format %.6f [dict get [fit::ring [typical_runs] 1.8 27] beta]} 1.030000
 expect "line through three points" {fit::line {1 2 3} {3 5 7}} {2.0 1.0}
 
+# BLOCK RUN FIGURES
+proc rounded {values} {
+    dict map {key value} $values {expr {[string is double -strict $value] ? [format %.6g $value] : $value}}
+}
+expect "array currents from a run's figures" {rounded [fit::array_currents {i0_pa 44.9 i32_pa 89.3 i63_pa 132.25 vg_error_mv 0.19}]} \
+    {0 4.49e-11 32 8.93e-11 63 1.3225e-10}
+expect "ring run drawing 44.9 pA at 1.62 V" {fit::ring_run 4.49e-11 {vsupply 1.62}} \
+    {deck benches/ring_bias.sp ibias 44.9p needs {freq_hz ivg_pa} vsupply 1.62}
+expect "ring point from a run's figures" {rounded [fit::ring_point 1.8 27 {freq_hz 5.57 ivg_pa 44.84}]} \
+    {vdd 1.8 temp 27 ivg 4.484e-11 freq 5.57}
+
 # WORST OF THE CODES
 expect "model high at code 0" {fit::worst_error {0 10.5 32 10.0} {0 10.0 32 10.0}} 0.050000000000000044
 expect "model high at code 32" {fit::worst_error {0 10.0 32 10.5} {0 10.0 32 10.0}} 0.050000000000000044
@@ -99,6 +110,7 @@ expect_error "garbled ring frequency" {fit::ring {{vdd 1.8 temp 27 ivg 4.5e-11 f
 expect_error "ring at one current" {fit::ring {{vdd 1.8 temp 27 ivg 4.5e-11 freq 5.6}} 1.8 27} "no condition with two ring currents"
 expect_error "ring currents too close" {fit::ring {{vdd 1.8 temp 27 ivg 4.5e-11 freq 5.6} {vdd 1.8 temp 27 ivg 4.6e-11 freq 5.7}} 1.8 27} "*too close in current*"
 expect_error "ring runs away from the corner" {fit::ring [typical_runs] 1.62 27} "no ring runs at the corner supply, 1.62 V"
+expect_error "array run without code 63" {fit::array_currents {i0_pa 44.9 i32_pa 89.3}} "key \"i63_pa\" not known*"
 expect_error "model code missing" {fit::worst_error {0 10.0} {0 10.0 32 10.0}} "no model frequency at code 32"
 expect_error "zero transistor frequency" {fit::worst_error {0 10.0} {0 0}} "code 0 has no usable frequency: '0'"
 
