@@ -311,3 +311,15 @@ the switched-off groups. Its interpolation leaves the model's array current at
 code 0 and 45 C 2 to 4% from the bench's. At the trimmed codes the model's
 frequency over 0 to 70 C stays within 1.9% of the transistors' (the datasheet's
 model accuracy table).
+
+Model bench and sweep scripts
+-----------------------------
+
+The first model bench at tt stopped on its ring run at 0 C, because the fit
+refused any run whose temperature was not above zero, a check meant for
+currents and frequencies. Temperature is now only checked to be a number.
+The first ``make sweeps`` failed at every corner and recorded it: the trimmed
+code is looked up at 27 C, and the 5 C grid has no 27 C point. The grid now
+holds 27 C as well. In the model's own decks the default ``trtol`` stepped
+over the output edge and read a 2% overshoot on the hd input as 101 to 102%
+swing, so they use Gear with ``trtol=0.2`` as the oscillator bench does.
