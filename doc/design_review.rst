@@ -214,4 +214,4 @@ ended SIGNOFF PASS.
      - one "Initial Transient Solution" pass in each log; CI wall time
      - one pass in each osc log (two in each startup log, one for each
        code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after,
-       and 21.1 min once the model bench and its fault were added
+       and 20.8 min once the model bench and its fault were added

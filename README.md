@@ -101,9 +101,9 @@ current in the hd load.
 The trim search sweeps the fitted model over all 64 codes, and the
 transistors then step from the model's code. The model picked codes 25, 10
 and 47 and the transistors chose 25, 11 and 47 (tt, ss, ff), each in two
-whole-circuit runs. In that run the trim bench took 345 s (tt), 325 s
-(ss_cold) and 356 s (ff_hot) of wall time, the model bench 182 s, 192 s and
-360 s, and `.ci/run` took 1265 s (21.1 minutes) from the package install to
+whole-circuit runs. In that run the trim bench took 383 s (tt), 360 s
+(ss_cold) and 374 s (ff_hot) of wall time, the model bench 169 s, 216 s and
+383 s, and `.ci/run` took 1246 s (20.8 minutes) from the package install to
 the printed pending list.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
