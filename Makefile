@@ -56,7 +56,7 @@ build/generated/%.sch: scripts/%.tcl scripts/sheet.tcl
 	@mkdir -p $(@D)
 	tclsh $< > $@
 
-unit:
+unit: netlists
 	$(MAKE) -C benches/unit
 
 # Nominal run only: the mismatch row's 30 samples stay in `make signoff`.

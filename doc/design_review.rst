@@ -38,8 +38,9 @@ ended SIGNOFF PASS.
      - Geometry chosen by simulation: four W=0.42 L=0.2 fingers with shared
        diffusions, junction share at 70 C printed.
      - ``make unit``, trim_tempco row
-     - junction share at 70 C on the extracted array 10.9% (tt process),
-       14.5% (ff); trim_tempco met, 15.4% worst (ff_hot)
+     - junction share at 70 C on the extracted array at code 63 10.9%
+       (tt process), 8.3% (ss), 14.4% (ff) (``make unit``); trim_tempco met,
+       15.4% worst (ff_hot)
    * - DR-3
      - VG cannot be the dominant pole of the clamp.
      - high

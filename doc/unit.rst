@@ -32,9 +32,10 @@ of each diffusion draws 1.39 pA per unit at tt and 27 C. ``gidl_source`` holds
      - vss
      - ground of the fixed units and the switches, anode of the n-well diode
 
-Every figure below comes from schematic-level ngspice simulation by
+Every figure below comes from ngspice simulation of the schematics by
 ``benches/unit/unit.tcl``, run as ``make unit`` from the repository root
-(about 40 s on two cores). It netlists both schematics with xschem, writes its
+(about 80 s on two cores), except the figures of the drawn array, which name
+their run. The script netlists both schematics with xschem, writes its
 decks, logs and results under ``build/unit/`` and prints each figure as
 ``name = value``. The candidate table is ``build/unit/candidates.txt``, the
 full sweeps over VG, geometry and temperature are ``build/unit/sweeps.txt``,
@@ -381,11 +382,12 @@ Limits of these figures
 - The schematic gives every finger a shared diffusion on both sides. The drawn
   array adds 30 outer diffusions at the segment ends and 0.29 um rather than
   0.28 um between gates. With ``signoff sim signoff/badgiro_core.toml
-  array_current``, the extracted array draws 1.47%, 1.21% and 1.74% more
-  per unit than the schematic array at codes 0, 32 and 63 at ff_hot (70 C),
-  and under 0.02% more at tt (27 C). The extracted junction share at 70 C is
-  14.5% at ff and 10.9% at tt (code 0, from the kit's ibd, ibs, igidl and
-  igisl of every unit finger in one operating point).
+  array_current``, the extracted array draws 1.84%, 1.37% and 1.73% more
+  per unit than the schematic unit at codes 0, 32 and 63 at ff_hot (70 C),
+  and 0.03% more at tt (27 C). ``make unit`` also runs the extracted array
+  at code 63 and 70 C, and its junction share (the kit's ibd and ibs against
+  igidl and igisl, summed over the 380 unit fingers) is 10.9% at tt, 8.3% at
+  ss and 14.4% at ff, against 9.7%, 7.4% and 12.9% for the schematic unit.
 - Magic gives the whole diffusion of a node whose fingers have source and
   drain tied to one finger and counts every gate edge as sidewall. For the
   fixed group that is 173.6 um of sidewall against 79.9 um drawn, and the

@@ -7,6 +7,7 @@ set out [file join $root build unit]
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set models [file join $pdk sky130A libs.tech combined sky130.lib.spice]
 set rcfile [file join $root xschem xschemrc]
+set extracted_array [file join $root build layout gidl_source.spice]
 
 set vg_nominal 1.45
 set temps {0 27 70}
@@ -164,6 +165,35 @@ proc mismatch_deck {} {
     append deck [save_lines $saves]
     append deck "op\nwrite mismatch.raw\n.endc\n.end\n"
     return $deck
+}
+
+# The drawn array at code 63 and 70 C, every unit finger with its own junction.
+proc extracted_deck {corner vdd} {
+    global vg_nominal extracted_array
+    set deck [header "extracted gidl_source at $corner" $corner]
+    append deck ".include $extracted_array\nVg vg 0 $vg_nominal\nVss vss 0 0\n"
+    append deck "Vtrim trim 0 $vdd\nXsource vg trim trim trim trim trim trim vss gidl_source\n"
+    append deck ".control\nset num_threads=1\nset filetype=ascii\n"
+    foreach instance [unit_fingers] {
+        append deck [save_lines [device_vectors xsource.[string tolower $instance] pfet_01v8]]
+    }
+    append deck "set temp=70\nop\nwrite extracted_$corner.raw\n.endc\n.end\n"
+    return $deck
+}
+
+# Instances of the extracted array whose gate, source and drain are not all on vg.
+proc unit_fingers {} {
+    global extracted_array
+    set channel [open $extracted_array]
+    set text [read $channel]
+    close $channel
+    set fingers {}
+    foreach line [split $text \n] {
+        if {[lindex $line 5] eq "sky130_fd_pr__pfet_01v8" && [lindex $line 1] ne "vg"} {
+            lappend fingers [lindex $line 0]
+        }
+    }
+    return $fingers
 }
 
 proc spread {values} {
@@ -351,6 +381,14 @@ foreach {corner vdd} $corners {
 }
 write_file mismatch.spice [mismatch_deck]
 lappend decks mismatch.spice
+if {![file exists $extracted_array]} {
+    puts stderr "missing $extracted_array (make layout)"
+    exit 1
+}
+foreach {corner vdd} $corners {
+    write_file extracted_$corner.spice [extracted_deck $corner $vdd]
+    lappend decks extracted_$corner.spice
+}
 foreach {family widths lengths} $candidates {
     write_file $family.spice [candidate_deck $family $widths $lengths]
     lappend decks $family.spice
@@ -513,6 +551,22 @@ foreach {corner vdd} $corners {
             }
         }
     }
+}
+
+# EXTRACTED ARRAY
+
+set fingers [unit_fingers]
+foreach {corner vdd} $corners {
+    set data [read_raw extracted_$corner.raw]
+    set gidl 0.0
+    set junction 0.0
+    foreach instance $fingers {
+        lassign [finger_split $data xsource.[string tolower $instance] pfet_01v8 0 $vg_nominal] finger_gidl finger_junction
+        set gidl [expr {$gidl + $finger_gidl}]
+        set junction [expr {$junction + $finger_junction}]
+    }
+    figure extracted_fingers_$corner [llength $fingers]
+    figure extracted_junction_share_${corner}_70c [format %.2f [expr {100.0 * $junction / ($gidl + $junction)}]] %
 }
 
 figure runtime [expr {[clock seconds] - $started}] s
