@@ -126,6 +126,7 @@ tcltest: netlists
 	tclsh tests/model.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/datasheet.tcl
+	tclsh tests/runner.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

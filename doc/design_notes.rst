@@ -323,3 +323,13 @@ code is looked up at 27 C, and the 5 C grid has no 27 C point. The grid now
 holds 27 C as well. In the model's own decks the default ``trtol`` stepped
 over the output edge and read a 2% overshoot on the hd input as 101 to 102%
 swing, so they use Gear with ``trtol=0.2`` as the oscillator bench does.
+
+Unit mismatch deck without a seed
+---------------------------------
+
+The unit notes gave a threshold spread of 20 mV for the fingers under tt_mm,
+but two runs of ``make unit`` printed 18.4 and 19.3 mV. ngspice seeds its
+random numbers from the clock when a deck sets no seed, and the mismatch deck
+set none. It now sets ``seed=1``, two runs print the same 22.7 mV, and the
+notes give that figure. The mismatch row of the whole circuit was not
+affected, because signoff draws its samples with fixed seeds.

@@ -237,9 +237,9 @@ Notes on these figures:
   agidl turns into this spread. The GIDL ratio is the same at every
   temperature, while the junction share is not. At ff and 70 C the junction
   share is 12.9%, over the 10% target, because the GIDL is lower there.
-- Under tt_mm mismatch the threshold of the fingers spreads by 20 mV sigma
-  while their GIDL does not move at all (32 fingers, ``mismatch_gidl_sigma``
-  is 0.000%). The kit draws no mismatch on GIDL, so unit mismatch in
+- Under tt_mm mismatch, with the deck's seed fixed at 1, the threshold of the
+  fingers spreads by 22.7 mV sigma while their GIDL does not move at all
+  (32 fingers, ``mismatch_gidl_sigma`` is 0.000%). The kit draws no mismatch on GIDL, so unit mismatch in
   simulation comes only from the rest of the circuit.
 - Cutting gmin tenfold changes the unit current by less than 1% at each
   product corner (tt 27 C, ss 0 C, ff 70 C). At ff and 0 or 27 C, which is

@@ -12,12 +12,8 @@ if {$well_netlist eq ""} {
     exit 2
 }
 
-proc slurp {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+namespace import ::files::*
 
 # WELL
 # The diode must carry the well that the layout script printed.
@@ -155,7 +151,5 @@ dict for {node total} $totals {
     }
 }
 
-set file [open $target w]
-puts $file [join $output \n]
-close $file
+spit $target "[join $output \n]\n"
 puts "$target: $fingers fingers, [format %.1f [expr {$well_removed * 1e15}]] fF of well moved to the diode"

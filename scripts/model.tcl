@@ -1,6 +1,7 @@
 # Frequency equation and ngspice runs of the Verilog-A model in model/badgiro.va.
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
 
 namespace eval model {
     namespace import ::files::*
@@ -229,21 +230,10 @@ destroy all
 }
 
 # SESSIONS
-proc model::start {folder deck} {
-    file mkdir $folder
-    spit [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    spit [file join $folder run.sp] $deck
-    return [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r]
-}
-
 # Returns the figures of a finished session as a dict of point index to
 # figures. Figures are printed rather than echoed, because echo keeps six digits.
-proc model::finish {folder channel} {
-    set status [catch {close $channel} message]
+proc model::figures {folder} {
     set log [slurp [file join $folder run.log]]
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
     foreach pattern {{^.*\m(error|ERROR|Error)\M.*$} {^.*unrecognized parameter.*$} {^.*measure.*fail.*$}} {
         if {[regexp -line $pattern $log line]} {
             error "ngspice error in $folder: [string trim $line]"
@@ -256,58 +246,9 @@ proc model::finish {folder channel} {
     return $figures
 }
 
-# Runs every session, at most jobs at once, and returns a dict of session
-# index to its figures. Every session is waited for even after a failure.
-proc model::run_sessions {sessions} {
-    variable jobs
-    variable pending
-    set queue {}
-    set index 0
-    foreach {folder deck} $sessions {
-        lappend queue [list $index $folder $deck]
-        incr index
-    }
-    set running {}
-    set results {}
-    set failures {}
-    while {[llength $queue] || [dict size $running]} {
-        while {[llength $queue] && [dict size $running] < $jobs} {
-            set queue [lassign $queue next]
-            lassign $next index folder deck
-            if {[catch {start $folder $deck} channel]} {
-                lappend failures $channel
-                continue
-            }
-            dict set running $channel [list $index $folder]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list set [namespace current]::pending $channel]
-        }
-        if {![dict size $running]} {
-            break
-        }
-        vwait [namespace current]::pending
-        set channel $pending
-        read $channel
-        if {![eof $channel]} {
-            continue
-        }
-        fconfigure $channel -blocking 1
-        lassign [dict get $running $channel] index folder
-        dict unset running $channel
-        if {[catch {finish $folder $channel} figures]} {
-            lappend failures $figures
-        } else {
-            dict set results $index $figures
-        }
-    }
-    if {[llength $failures]} {
-        error [join $failures \n]
-    }
-    return $results
-}
-
 # RUN
 proc model::run {folder header cells osdi parameters points} {
+    variable jobs
     foreach {role path} [list header $header cells $cells osdi $osdi] {
         if {![file isfile $path]} {
             error "no $role file at '$path'"
@@ -336,33 +277,32 @@ proc model::run {folder header cells osdi parameters points} {
         foreach member $members {
             lappend session_points [lindex $member 1]
         }
-        set name [file join $folder [format "session%02d_%sC" $number [string map {- m . p} $temp]]]
-        lappend sessions [file normalize $name] [deck [file normalize $header] [file normalize $cells] \
+        set session [file normalize [file join $folder [format "session%02d_%sC" $number [string map {- m . p} $temp]]]]
+        runner::prepare $session [deck [file normalize $header] [file normalize $cells] \
             [file normalize $osdi] $parameters $temp $session_points]
+        lappend sessions $session model::figures
         incr number
     }
-    set figures [run_sessions $sessions]
+    set figures [runner::run_all $jobs $sessions]
 
     # RESULTS IN THE ORDER OF POINTS
     set results [lrepeat [llength $points] {}]
-    set number 0
-    dict for {temp members} $groups {
+    foreach {session -} $sessions session_figures $figures members [dict values $groups] {
         set local 0
         foreach member $members {
             lassign $member index point
-            if {![dict exists $figures $number $local]} {
-                error "no figures for point $point in [lindex $sessions [expr {2 * $number}]]"
+            if {![dict exists $session_figures $local]} {
+                error "no figures for point $point in $session"
             }
-            set values [dict get $figures $number $local]
+            set values [dict get $session_figures $local]
             foreach figure {freq_hz duty_pct swing_pct power_nw edge_us load_na} {
                 if {![dict exists $values $figure] || ![number [dict get $values $figure]]} {
-                    error "no $figure for point $point in [lindex $sessions [expr {2 * $number}]]"
+                    error "no $figure for point $point in $session"
                 }
             }
             lset results $index $values
             incr local
         }
-        incr number
     }
     return $results
 }

@@ -1,6 +1,7 @@
 # Runs benches/osc.sp, or another deck, under the sign-off header with parameter overrides.
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] runner.tcl]
 
 namespace eval oscrun {
     namespace import ::files::*
@@ -34,27 +35,27 @@ proc oscrun::deck {root overrides} {
 }
 
 # RUN
-# A run's folder holds its deck, its log and a .spiceinit like the one that
-# signoff gives its own decks, so that includes resolve from the project root.
-proc oscrun::start {name overrides} {
+# Returns the figures of each run in order, each a dict of figure to value.
+proc oscrun::run_all {runs} {
     global env
-    set folder [file join $env(SIGNOFF_DIR) $name]
-    file mkdir $folder
-    spit [file join $folder .spiceinit] [join [list "set ngbehavior=hsa" "set ng_nomodcheck" "set num_threads=1" \
-        "setcs sourcepath = ( \$sourcepath '[pwd]' )"] \n]\n
-    spit [file join $folder run.sp] [deck [pwd] $overrides]
-    set needs [expr {[dict exists $overrides needs] ? [dict get $overrides needs] : "freq_hz"}]
-    return [list $folder [open "|sh -c {cd '$folder' && exec ngspice -b run.sp > run.log 2>&1}" r] $needs]
+    variable jobs
+    set prepared {}
+    foreach {name overrides} $runs {
+        set folder [file join $env(SIGNOFF_DIR) $name]
+        runner::prepare $folder [deck [pwd] $overrides]
+        set needs [expr {[dict exists $overrides needs] ? [dict get $overrides needs] : "freq_hz"}]
+        lappend prepared $folder [list oscrun::figures $needs]
+    }
+    return [runner::run_all $jobs $prepared]
+}
+
+proc oscrun::run {name overrides} {
+    return [lindex [run_all [list $name $overrides]] 0]
 }
 
 # Fails on any ngspice error or on a run that lacks one of its figures.
-proc oscrun::finish {job} {
-    lassign $job folder channel needs
-    set status [catch {close $channel} message]
+proc oscrun::figures {needs folder} {
     set log [slurp [file join $folder run.log]]
-    if {$status} {
-        error "ngspice failed in $folder: $message"
-    }
     if {[regexp -line {^\s*(Error|ERROR)\b.*$} $log line]} {
         error "ngspice error in $folder: $line"
     }
@@ -68,26 +69,4 @@ proc oscrun::finish {job} {
         }
     }
     return $figures
-}
-
-proc oscrun::run {name overrides} {
-    return [finish [start $name $overrides]]
-}
-
-# Runs side by side, at most jobs at a time; returns their figures in order.
-proc oscrun::run_all {runs} {
-    variable jobs
-    set running {}
-    set results {}
-    foreach {name overrides} $runs {
-        if {[llength $running] >= $jobs} {
-            lappend results [finish [lindex $running 0]]
-            set running [lrange $running 1 end]
-        }
-        lappend running [start $name $overrides]
-    }
-    foreach job $running {
-        lappend results [finish $job]
-    }
-    return $results
 }

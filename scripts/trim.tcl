@@ -1,6 +1,9 @@
 # Trim code search over the six binary trim bits.
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval trim {
+    namespace import ::files::*
     variable last_code 63
 }
 
@@ -27,9 +30,7 @@ proc trim::check {sweep} {
 }
 
 proc trim::read_sweep {path} {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [slurp $path] \n]
     set sweep {}
     set number 0
     foreach line $lines {

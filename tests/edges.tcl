@@ -4,13 +4,8 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 source [file join $here expect.tcl]
-
-proc slurp {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root scripts files.tcl]
+namespace import ::files::*
 
 # The bench's own lines, from its window to its last echo.
 proc count_lines {} {
@@ -49,9 +44,7 @@ proc count {tap out} {
     set deck "* edge count test\n.subckt ring\nvtap tap 0 [pwl $tap]\nrtap tap 0 1meg\n.ends\n"
     append deck "xdut ring\nvout out 0 [pwl $out]\nvvdd vdd 0 1.8\n"
     append deck ".tran 10u 1.2 0 1m\n.control\nset num_threads=1\nrun\n[count_lines].endc\n.end\n"
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
+    spit [file join $folder run.sp] $deck
     catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
     set log [slurp [file join $folder run.log]]
     if {![regexp -line {^crossings = (\S+)$} $log -> crossings]

@@ -1,5 +1,8 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] .. .. scripts runner.tcl]
+namespace import ::files::*
+
 # SETTINGS
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -40,7 +43,7 @@ proc sweep_block {tag} {
     global temps sweep
     set text ""
     foreach temp $temps {
-        append text "set temp=$temp\ndc vg $sweep\nwrite ${tag}_$temp.raw\n"
+        append text "set temp=$temp\ndc vg $sweep\nwrite [file join $::out ${tag}_$temp.raw]\n"
     }
     return $text
 }
@@ -90,7 +93,7 @@ proc candidate_deck {family widths lengths} {
 proc unit_deck {corner} {
     global vg_nominal gmin
     set deck [header "gidl_unit at $corner" $corner]
-    append deck ".include gidl_unit.spice\nVg vg 0 $vg_nominal\nVsd sd 0 0\nXunit vg sd gidl_unit\n"
+    append deck ".include [file join $::out gidl_unit.spice]\nVg vg 0 $vg_nominal\nVsd sd 0 0\nXunit vg sd gidl_unit\n"
     append deck ".control\nset num_threads=1\nset filetype=ascii\nsave i(vsd)\n"
     foreach finger {1 2 3 4} {
         append deck [save_lines [device_vectors xunit.xm$finger pfet_01v8]]
@@ -107,7 +110,7 @@ proc unit_deck {corner} {
 proc array_deck {corner vdd} {
     global vg_nominal temps codes switch_model
     set deck [header "gidl_source at $corner" $corner]
-    append deck ".include gidl_source.spice\n.include [file join $::root spice gidl_well.spice]\nVg vg 0 $vg_nominal\nVss vss 0 0\nXwell vg vss gidl_well\n"
+    append deck ".include [file join $::out gidl_source.spice]\n.include [file join $::root spice gidl_well.spice]\nVg vg 0 $vg_nominal\nVss vss 0 0\nXwell vg vss gidl_well\n"
     for {set bit 0} {$bit < 6} {incr bit} {
         append deck "Vb$bit b$bit 0 0\nRb$bit b$bit t$bit 10k\n"
     }
@@ -132,7 +135,7 @@ proc array_deck {corner vdd} {
             for {set bit 0} {$bit < 6} {incr bit} {
                 append deck "alter vb$bit dc=[expr {($code >> $bit) & 1 ? $vdd : 0}]\n"
             }
-            append deck "op\nwrite array_${corner}_${temp}_$code.raw\n"
+            append deck "op\nwrite [file join $::out array_${corner}_${temp}_$code.raw]\n"
         }
     }
     append deck ".endc\n.end\n"
@@ -152,7 +155,7 @@ proc off_stack {model drain} {
 proc mismatch_deck {} {
     global vg_nominal mismatch_units
     set deck [header "gidl_unit fingers under mismatch" tt_mm]
-    append deck ".param MC_MM_SWITCH=1\n.include gidl_unit.spice\nVg vg 0 $vg_nominal\nVsd sd 0 0\n"
+    append deck ".option seed=1\n.param MC_MM_SWITCH=1\n.include [file join $::out gidl_unit.spice]\nVg vg 0 $vg_nominal\nVsd sd 0 0\n"
     set saves {}
     for {set index 0} {$index < $mismatch_units} {incr index} {
         append deck "Xunit$index vg sd gidl_unit\n"
@@ -163,7 +166,7 @@ proc mismatch_deck {} {
     }
     append deck ".control\nset num_threads=1\nset filetype=ascii\n"
     append deck [save_lines $saves]
-    append deck "op\nwrite mismatch.raw\n.endc\n.end\n"
+    append deck "op\nwrite [file join $::out mismatch.raw]\n.endc\n.end\n"
     return $deck
 }
 
@@ -177,18 +180,15 @@ proc extracted_deck {corner vdd} {
     foreach instance [unit_fingers] {
         append deck [save_lines [device_vectors xsource.[string tolower $instance] pfet_01v8]]
     }
-    append deck "set temp=70\nop\nwrite extracted_$corner.raw\n.endc\n.end\n"
+    append deck "set temp=70\nop\nwrite [file join $::out extracted_$corner.raw]\n.endc\n.end\n"
     return $deck
 }
 
 # Instances of the extracted array whose gate, source and drain are not all on vg.
 proc unit_fingers {} {
     global extracted_array
-    set channel [open $extracted_array]
-    set text [read $channel]
-    close $channel
     set fingers {}
-    foreach line [split $text \n] {
+    foreach line [split [slurp $extracted_array] \n] {
         if {[lindex $line 5] eq "sky130_fd_pr__pfet_01v8" && [lindex $line 1] ne "vg"} {
             lappend fingers [lindex $line 0]
         }
@@ -205,58 +205,26 @@ proc spread {values} {
     return [list $mean [expr {sqrt($squares / ([llength $values] - 1))}]]
 }
 
-proc write_file {name text} {
-    set channel [open $name w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# RUNS
 
-# RUNNER
-
-proc launch {} {
-    global queue active max_jobs
-    while {$active < $max_jobs && [llength $queue]} {
-        set deck [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set log [open [file rootname $deck].log w]
-        set channel [open |[list ngspice -b $deck 2>@1] r]
-        fconfigure $channel -blocking 0
-        fileevent $channel readable [list collect $channel $log $deck]
-        incr active
+proc check_log {folder} {
+    set text [slurp [file join $folder run.log]]
+    if {[regexp -line {^(Error|.*[Ff]atal|.*solution failed|.*aborted).*$} $text line]} {
+        error "$folder: $line"
     }
-    if {$active == 0} { set ::finished 1 }
 }
 
-proc collect {channel log deck} {
-    global active failures
-    puts -nonewline $log [read $channel]
-    if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel} message]} {
-        lappend failures "$deck: $message"
-    }
-    close $log
-    incr active -1
-    launch
-}
-
+# Each deck runs in its own folder under build/unit, and writes its results to build/unit.
 proc run_decks {decks} {
-    global queue active failures
-    set queue $decks
-    set active 0
-    set failures {}
-    launch
-    if {$active} { vwait ::finished }
-    foreach deck $decks {
-        set channel [open [file rootname $deck].log]
-        set text [read $channel]
-        close $channel
-        if {[regexp -line {^(Error|.*[Ff]atal|.*solution failed|.*aborted).*$} $text line]} {
-            lappend failures "$deck: $line"
-        }
+    global out max_jobs
+    set runs {}
+    foreach {name text} $decks {
+        set folder [file join $out $name]
+        runner::prepare $folder $text
+        lappend runs $folder check_log
     }
-    if {[llength $failures]} {
-        puts stderr [join $failures \n]
+    if {[catch {runner::run_all $max_jobs $runs} message]} {
+        puts stderr $message
         exit 1
     }
 }
@@ -269,9 +237,7 @@ proc read_raw {name} {
         puts stderr "missing result $name"
         exit 1
     }
-    set channel [open $name]
-    set text [read $channel]
-    close $channel
+    set text [slurp $name]
     if {![regexp {No. Variables:\s*(\d+)} $text -> count]
             || ![regexp {Variables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
         puts stderr "unreadable result $name"
@@ -358,9 +324,7 @@ foreach block {gidl_unit gidl_source} {
         lappend netlist_failures "no netlist of $block"
         continue
     }
-    set channel [open $netlist]
-    set text [read $channel]
-    close $channel
+    set text [slurp $netlist]
     if {![regexp -line "^\\.subckt $block " $text] || [string match "*IS MISSING*" $text]} {
         lappend netlist_failures "incomplete netlist of $block"
     }
@@ -375,23 +339,18 @@ if {[llength $netlist_failures]} {
 set started [clock seconds]
 set decks {}
 foreach {corner vdd} $corners {
-    write_file unit_$corner.spice [unit_deck $corner]
-    write_file array_$corner.spice [array_deck $corner $vdd]
-    lappend decks unit_$corner.spice array_$corner.spice
+    lappend decks unit_$corner [unit_deck $corner] array_$corner [array_deck $corner $vdd]
 }
-write_file mismatch.spice [mismatch_deck]
-lappend decks mismatch.spice
+lappend decks mismatch [mismatch_deck]
 if {![file exists $extracted_array]} {
     puts stderr "missing $extracted_array (make layout)"
     exit 1
 }
 foreach {corner vdd} $corners {
-    write_file extracted_$corner.spice [extracted_deck $corner $vdd]
-    lappend decks extracted_$corner.spice
+    lappend decks extracted_$corner [extracted_deck $corner $vdd]
 }
 foreach {family widths lengths} $candidates {
-    write_file $family.spice [candidate_deck $family $widths $lengths]
-    lappend decks $family.spice
+    lappend decks $family [candidate_deck $family $widths $lengths]
 }
 run_decks $decks
 set figures {}
@@ -570,7 +529,7 @@ foreach {corner vdd} $corners {
 }
 
 figure runtime [expr {[clock seconds] - $started}] s
-write_file results.txt "[join $figures \n]\n"
+spit results.txt "[join $figures \n]\n"
 puts [join $figures \n]
 
 # PLOT

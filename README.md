@@ -135,7 +135,8 @@ and prints `signoff/pending` whatever the verdict. `make osc` leaves out the
 The trim bench prints each code's frequency as its run ends.
 
 `make test` is the test command. It runs the Tcl tests (trim search, array
-junctions, edge count, model, model fit and the datasheet scripts) before
+junctions, edge count, model, model fit, the datasheet scripts and the job
+runner) before
 `signoff run`. Four more targets run outside CI:
 
 | target | what it runs |
@@ -154,7 +155,7 @@ junctions, edge count, model, model fit and the datasheet scripts) before
 | spice/ | hand-written top level |
 | model/ | Verilog-A model, compiled by OpenVAF into `build/model/` |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
-| scripts/ | trim search, bench runner, model runner and fit, sweeps, jitter estimate, the generators of the schematics |
+| scripts/ | trim search, job runner, bench and model decks, model fit, sweeps, jitter estimate, the generators of the schematics |
 | signoff/ | configuration, the locked limits, the pending list |
 | tests/ | Tcl tests, their cases, planted faults |
 | doc/ | datasheet, unit characterisation, crossings, design review, design notes, model sweeps, plots and layout pictures |
