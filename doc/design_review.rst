@@ -215,4 +215,5 @@ ended SIGNOFF PASS.
      - one "Initial Transient Solution" pass in each log; CI wall time
      - one pass in each osc log (two in each startup log, one for each
        code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after,
-       and 20.8 min once the model bench and its fault were added
+       20.8 min once the model bench and its fault were added, and 19.5 min
+       with one job runner for every bench
