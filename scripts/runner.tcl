@@ -23,7 +23,7 @@ proc runner::prepare {folder deck} {
 # run ends. A run that exits cleanly is handed to {*}$finish $folder, whose
 # result takes the run's place in the list returned. Every run is waited for,
 # also after one has failed, so that no ngspice outlives its bench, and then
-# every failure is raised at once.
+# every failure is raised at once, in the order of the runs.
 proc runner::run_all {jobs runs} {
     variable ended
     set queue {}
@@ -34,14 +34,14 @@ proc runner::run_all {jobs runs} {
     }
     set results [lrepeat $index {}]
     set running {}
-    set failures {}
+    set failures [dict create]
     while {[llength $queue] || [dict size $running]} {
         while {[llength $queue] && [dict size $running] < $jobs} {
             set queue [lassign $queue next]
             lassign $next index folder finish
             set command "cd '$folder' && exec ngspice -b run.sp > run.log 2>&1"
             if {[catch {open |[list sh -c $command] r} channel]} {
-                lappend failures "ngspice did not start in $folder: $channel"
+                dict set failures $index "ngspice did not start in $folder: $channel"
                 continue
             }
             fconfigure $channel -blocking 0
@@ -61,15 +61,15 @@ proc runner::run_all {jobs runs} {
         dict unset running $channel
         fconfigure $channel -blocking 1
         if {[catch {close $channel} message]} {
-            lappend failures "ngspice failed in $folder: $message"
+            dict set failures $index "ngspice failed in $folder: $message"
         } elseif {[catch {{*}$finish $folder} result]} {
-            lappend failures $result
+            dict set failures $index $result
         } else {
             lset results $index $result
         }
     }
-    if {[llength $failures]} {
-        error [join $failures \n]
+    if {[dict size $failures]} {
+        error [join [lmap index [lsort -integer [dict keys $failures]] {dict get $failures $index}] \n]
     }
     return $results
 }
