@@ -3,7 +3,6 @@
 set root [pwd]
 source [file join $root scripts oscrun.tcl]
 source [file join $root scripts fit.tcl]
-source [file join $root scripts model.tcl]
 
 set codes {0 32 63}
 set temps {0 27 70}
@@ -74,9 +73,8 @@ if {[catch {
     dict for {name value} $parameters {
         puts "parameter $name [format %.6g $value]"
     }
-    set channel [open [file join $env(SIGNOFF_DIR) badgiro.model] w]
-    puts $channel ".model badgiro_fit badgiro [join [dict values [dict map {name value} $parameters {format %s=%.6g $name $value}]]]"
-    close $channel
+    files::spit [file join $env(SIGNOFF_DIR) badgiro.model] \
+        ".model badgiro_fit badgiro [join [dict values [dict map {name value} $parameters {format %s=%.6g $name $value}]]]\n"
 
     # MODEL AT THE CORNER
     set points {}

@@ -4,7 +4,6 @@ set root [pwd]
 source [file join $root scripts trim.tcl]
 source [file join $root scripts oscrun.tcl]
 source [file join $root scripts fit.tcl]
-source [file join $root scripts model.tcl]
 
 set target 10.0
 set temperatures {0 27 45 70}

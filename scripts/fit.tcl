@@ -1,8 +1,9 @@
 # Fits the parameters of model/badgiro.va to block runs at one corner.
 
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
 namespace eval fit {
-    variable boltzmann 8.617333e-5  ;# eV/K
-    variable reference 300.15       ;# K, where every temperature term is one
+    variable reference $::model::t0 ;# K, where every temperature term is one
     variable nominal_vdd 1.8
     variable fixed_units 32
     variable ea 0.8                 ;# eV, from the array current at 45 C at tt, ss and ff
@@ -99,10 +100,8 @@ proc fit::second {origin x} { return [expr {($x - $origin) ** 2}] }
 
 # Junction law in the temperature in C, one at the reference temperature.
 proc fit::junction {temp} {
-    variable boltzmann
-    variable reference
     variable ea
-    return [expr {exp($ea / $boltzmann * (1.0 / $reference - 1.0 / ($temp + 273.15)))}]
+    return [model::junction $ea $temp]
 }
 
 # ARRAY

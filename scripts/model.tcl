@@ -100,16 +100,21 @@ proc model::soft_floor {value least width} {
     return [expr {$least + $width * log(1 + exp($margin))}]
 }
 
-proc model::frequency {parameters point} {
+# Junction law at temp (C) for activation energy ea (eV), one at t0.
+proc model::junction {ea temp} {
     variable k_boltzmann
+    variable t0
+    return [expr {exp($ea / $k_boltzmann * (1.0 / $t0 - 1.0 / ($temp + 273.15)))}]
+}
+
+proc model::frequency {parameters point} {
     variable t0
     set settings [settings $parameters]
     lassign [point $point] code temp vdd vref
     dict with settings {}
 
-    set kelvin [expr {$temp + 273.15}]
-    set dtemp [expr {$kelvin - $t0}]
-    set junction [expr {exp($ea / $k_boltzmann * (1.0 / $t0 - 1.0 / $kelvin))}]
+    set dtemp [expr {$temp + 273.15 - $t0}]
+    set junction [junction $ea $temp]
     set i_unit [expr {$i_gidl * (1 + $tc_gidl * $dtemp) + $i_junction * $junction}]
     set i_code_free [expr {$i_leak * (1 + $tc_leak * $dtemp) + $i_leak_junction * $junction}]
     set i_array [expr {((32 + $code) * $i_unit + $i_code_free) * exp(($vref - $vref0) / $v_gidl)}]
