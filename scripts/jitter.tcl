@@ -1,6 +1,7 @@
 # Cycle-to-cycle jitter of the ring, estimated from the starve current noise of benches/noise.sp.
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] raw.tcl]
 
 namespace eval jitter {
     namespace import ::files::*
@@ -56,36 +57,6 @@ proc jitter::table {path} {
         error "$path holds no spectrum"
     }
     return $columns
-}
-
-# ngspice ASCII raw file: a list of vector names and a list of points, each a list of values.
-proc jitter::raw {path} {
-    set text [slurp $path]
-    set start [string first "\nVariables:\n" $text]
-    set middle [string first "\nValues:\n" $text]
-    if {![regexp -line {^No\. Variables: (\d+)$} $text - count]
-        || ![regexp -line {^No\. Points: (\d+)$} $text - points]
-        || $start < 0 || $middle < $start} {
-        error "$path is not an ASCII raw file"
-    }
-    set variables [string range $text [expr {$start + 12}] $middle]
-    set values [string range $text [expr {$middle + 9}] end]
-    set names {}
-    foreach line [split [string trim $variables] \n] {
-        lappend names [lindex $line 1]
-    }
-    if {[llength $names] != $count} {
-        error "$path names [llength $names] vectors, not $count"
-    }
-    if {[llength $values] != $points * ($count + 1)} {
-        error "$path holds [llength $values] numbers, not $points points of $count"
-    }
-    set rows {}
-    for {set point 0} {$point < $points} {incr point} {
-        set first [expr {$point * ($count + 1) + 1}]
-        lappend rows [lrange $values $first [expr {$first + $count - 1}]]
-    }
-    return [list $names $rows]
 }
 
 # DEVICE NAMES
@@ -165,7 +136,7 @@ proc jitter::label {devices path} {
 # SHARES
 # Each device's share of the output noise power at every point of a raw file.
 proc jitter::shares {folder file} {
-    lassign [raw [file join $folder $file]] names rows
+    lassign [raw::read [file join $folder $file]] names rows
     set totals [totals $names]
     set output [lsearch -exact $names onoise_spectrum]
     set frequency [lsearch -exact $names frequency]

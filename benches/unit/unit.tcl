@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] .. .. scripts runner.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. scripts raw.tcl]
 namespace import ::files::*
 
 # SETTINGS
@@ -237,27 +238,24 @@ proc read_raw {name} {
         puts stderr "missing result $name"
         exit 1
     }
-    set text [slurp $name]
-    if {![regexp {No. Variables:\s*(\d+)} $text -> count]
-            || ![regexp {Variables:\s*\n(.*?)\nValues:\s*\n(.*)$} $text -> names values]} {
-        puts stderr "unreadable result $name"
+    if {[catch {raw::read $name} parsed]} {
+        puts stderr "unreadable result $name: $parsed"
         exit 1
     }
-    set vectors {}
-    foreach line [split [string trim $names] \n] {
-        set vector [string tolower [lindex $line 1]]
-        regexp {^[iv]\((@.*)\)$} $vector -> vector
-        lappend vectors $vector
-    }
-    set tokens [regexp -all -inline {\S+} $values]
-    set stride [expr {$count + 1}]
-    if {[llength $vectors] != $count || [llength $tokens] == 0 || [llength $tokens] % $stride} {
+    lassign $parsed names rows
+    if {![llength $rows]} {
         puts stderr "truncated result $name"
         exit 1
     }
+    set vectors {}
+    foreach name $names {
+        set vector [string tolower $name]
+        regexp {^[iv]\((@.*)\)$} $vector -> vector
+        lappend vectors $vector
+    }
     set data [dict create]
-    for {set start 0} {$start < [llength $tokens]} {incr start $stride} {
-        foreach vector $vectors value [lrange $tokens [expr {$start + 1}] [expr {$start + $count}]] {
+    foreach row $rows {
+        foreach vector $vectors value $row {
             dict lappend data $vector $value
         }
     }
