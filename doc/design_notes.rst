@@ -333,3 +333,12 @@ random numbers from the clock when a deck sets no seed, and the mismatch deck
 set none. It now sets ``seed=1``, two runs print the same 22.7 mV, and the
 notes give that figure. The mismatch row of the whole circuit was not
 affected, because signoff draws its samples with fixed seeds.
+
+Job runner failures out of order
+--------------------------------
+
+The first job runner raised its failures in the order that the runs ended, so
+a test with two refused runs passed or failed with the timing of the two
+ngspice processes (``tests/runner.tcl``, one failure in six runs of
+``make tcltest``). The runner now raises them in the order of the runs, and
+five runs of the test in a row passed.
