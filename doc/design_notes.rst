@@ -339,6 +339,6 @@ Job runner failures out of order
 
 The first job runner raised its failures in the order that the runs ended, so
 a test with two refused runs passed or failed with the timing of the two
-ngspice processes (``tests/runner.tcl``, one failure in six runs of
-``make tcltest``). The runner now raises them in the order of the runs, and
+ngspice processes (``tests/runner.tcl`` failed once, with the two
+messages swapped, in the runs of ``make tcltest`` made while working). The runner now raises them in the order of the runs, and
 five runs of the test in a row passed.
