@@ -101,9 +101,9 @@ current in the hd load.
 The trim search sweeps the fitted model over all 64 codes, and the
 transistors then step from the model's code. The model picked codes 25, 10
 and 47 and the transistors chose 25, 11 and 47 (tt, ss, ff), each in two
-whole-circuit runs. In that run the trim bench took 381 s (tt), 353 s
-(ss_cold) and 358 s (ff_hot) of wall time, the model bench 175 s, 159 s and
-313 s, and `.ci/run` took 1171 s (19.5 minutes) from the package install to
+whole-circuit runs. In that run the trim bench took 327 s (tt), 313 s
+(ss_cold) and 346 s (ff_hot) of wall time, the model bench 160 s, 193 s and
+323 s, and `.ci/run` took 1185 s (19.8 minutes) from the package install to
 the printed pending list.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
