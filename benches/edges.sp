@@ -3,6 +3,7 @@
 .param code=32
 .param tstop=3
 .param vsupply={vdd}
+.param ramp=1m
 .param dip=100
 
 .include benches/fixture.sp

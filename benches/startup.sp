@@ -3,6 +3,7 @@
 .param code=0
 .param tstop=0.35
 .param vsupply={vdd}
+.param ramp=1m
 .param dip=100
 
 .include benches/fixture.sp
