@@ -60,8 +60,12 @@ unit: netlists
 	$(MAKE) -C benches/unit
 
 # Nominal run only: the mismatch row's 30 samples stay in `make signoff`.
+CORNER ?= tt
+OSC_CORNERS := tt ss_cold ff_hot
+
 osc: netlists
-	signoff sim signoff/badgiro.toml osc --corner tt --samples 0 -j 1
+	@case " $(OSC_CORNERS) " in *" $(CORNER) "*) ;; *) echo "CORNER=$(CORNER) is not one of $(OSC_CORNERS)"; exit 1;; esac
+	signoff sim signoff/badgiro.toml osc --corner $(CORNER) --samples 0 -j 1
 
 # CROSSINGS
 # Each block's shortest bench once at the corners that the specification's

@@ -115,8 +115,11 @@ code, temperature and supply in `doc/sweeps/` and the datasheet.
 
 The project needs `signoff`, the sign-off command installed on the project's
 machines, and the tools that it drives: xschem, ngspice 45, tclsh, Magic 8.3,
-OpenVAF (which compiles the Verilog-A model at build time) and the sky130A kit
-under `$PDK_ROOT`. `make sweeps` also needs gnuplot (Debian's `gnuplot-nox`). `signoff run` judges every row of
+netgen (LVS of the drawn cells), OpenVAF (which compiles the Verilog-A model at
+build time) and the sky130A kit under `$PDK_ROOT`. The layout pictures in
+`doc/` are drawn by KLayout's Python module, which the Makefile runs as
+`$PYTHON_EXE`, and `make sweeps` and `make unit` plot with gnuplot (Debian's
+`gnuplot-nox`). `signoff run` judges every row of
 `signoff/badgiro.limits.toml`. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed, with its reason, in `signoff/pending`, which the tests print.
@@ -124,7 +127,7 @@ listed, with its reason, in `signoff/pending`, which the tests print.
 Two commands on a fresh machine:
 
 ```
-make osc        # netlists and layouts, then one osc run at typical: frequency, duty, power and edge time at code 32
+make osc        # netlists and layouts, then one osc run at code 32 (CORNER=tt by default, or ss_cold, ff_hot): frequency, duty, power, edge time
 bash .ci/run    # as root: installs Debian packages with apt-get, then `make test`
 ```
 
