@@ -1,11 +1,13 @@
 // Behavioural model of the Badgiro GIDL wake timer, for OpenVAF and ngspice.
 
 // ngspice loads the compiled model with pre_osdi in the deck's control block,
-// and an instance is an N line on a .model of type badgiro. A deck must start
-// its transient with the supply below v_start and ramp it up, for example a
-// PWL source from 0 V. A transient that starts with the supply already up (a
-// DC source, or uic) leaves the oscillator at its unstable middle point, where
-// it never runs.
+// and an instance is an N line on a .model of type badgiro. The supply may be
+// a DC source from t = 0 or a ramp, and no simulator option is needed: the
+// model bounds its own time step at the folds and the output edges, so a
+// plain tran with ngspice's defaults holds the frequency of the equation.
+// The model is fitted from 1.62 to 1.98 V. Below 1.62 V it extrapolates its
+// fitted supply law, which departs from the transistors once the clamp can
+// no longer hold vg at vref, and below v_start it holds out low.
 
 `include "disciplines.vams"
 
@@ -27,7 +29,11 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     parameter real i_leak_junction = -2.91687e-15;  // A
     parameter real vref0 = 1.45;                    // V
     parameter real v_gidl = 0.103 from (0:inf);     // V, from 0.99%/mV of frequency against vref at tt
-    parameter real vbit = 0.02 from (0:inf);        // V, width of a trim pin's threshold
+
+    // TRIM PINS
+    parameter real v_trim = 0.33;                   // V above vss, trim0's group half on
+    parameter real v_trim_step = 0.031;             // V per bit
+    parameter real v_trim_width = 0.07 from (0:inf); // V
 
     // CHARGE PER PERIOD
     parameter real q0 = 7.93278e-12 from (0:inf);   // C, at 27 C and 1.8 V
@@ -39,14 +45,14 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     parameter real i_ref = 90e-12 from (0:inf);     // A
 
     // SUPPLY AND OUTPUT
-    parameter real i_supply_ratio = 6.99727;        // supply current over array current
+    parameter real i_supply_ratio = 6.99727;        // supply current over array current, above v_start
     parameter real r_out = 3.8e6 from (0:inf);      // ohm, output pull-up and pull-down
     parameter real c_out = 5e-15 from [0:inf);      // F, output wiring
 
     // OSCILLATOR
-    parameter real tau = 1e-9 from (0:inf);         // s, comparator time constant
+    parameter real tau_ratio = 1e-5 from (0:1e-3);  // comparator time constant over the period
     parameter real gain = 2 from (1:inf);           // comparator loop gain
-    parameter real v_start = 1.0 from (0:inf);      // V, supply that releases the oscillator
+    parameter real v_start = 0.9 from (0:inf);      // V, supply that releases the oscillator
 
     // Both states carry 1 nC per volt, far above the default chgtol of
     // 1e-14 C, so that reltol and not chgtol sets the truncation error of the
@@ -55,6 +61,7 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     localparam real c_fast = 1e-9;                  // F, comparator charge per volt
     localparam real t_anchor = 1e3;                 // s, integrator leak to 0 V
     localparam real v_start_width = 0.02;           // V
+    localparam real t_hold = 1e-6;                  // s, comparator held low from t = 0
     localparam real hold_offset = 3;                // comparator offset below v_start
     localparam real s_width = 0.02;                 // V, width of the comparator state's sign
     localparam real k_boltzmann = 8.617333262e-5;   // eV/K
@@ -62,10 +69,10 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     localparam real airy_zero = 2.338107410459767;  // first zero of Ai(-t)
     localparam real i_floor = 1e-21;                // A
 
-    real vhalf, bit0, bit1, bit2, bit3, bit4, bit5, code;
+    real bit0, bit1, bit2, bit3, bit4, bit5, code;
     real dtemp, junction, i_unit, i_code_free, i_array;
     real dv, q, freq;
-    real s_fold, x_fold, rate, overshoot, sign_s, high, running;
+    real tau, s_fold, x_fold, rate, overshoot, sign_s, high, running, started, hold, target, speed;
 
     // Smooth max(value, least), exact to exp(-(value - least)/width).
     analog function real soft_floor;
@@ -82,13 +89,16 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
 
     analog begin
         // TRIM CODE
-        vhalf = V(vdd, vss)/2;
-        bit0 = 0.5*(1 + tanh((V(trim0, vss) - vhalf)/vbit));
-        bit1 = 0.5*(1 + tanh((V(trim1, vss) - vhalf)/vbit));
-        bit2 = 0.5*(1 + tanh((V(trim2, vss) - vhalf)/vbit));
-        bit3 = 0.5*(1 + tanh((V(trim3, vss) - vhalf)/vbit));
-        bit4 = 0.5*(1 + tanh((V(trim4, vss) - vhalf)/vbit));
-        bit5 = 0.5*(1 + tanh((V(trim5, vss) - vhalf)/vbit));
+        // Each group's switch is two thick-oxide nfets whose gates are the
+        // pin, so a group turns on a few hundred millivolts above vss and not
+        // at half the supply. A larger group needs more switch current, so
+        // its threshold is higher by v_trim_step for each bit.
+        bit0 = 0.5*(1 + tanh((V(trim0, vss) - v_trim)/v_trim_width));
+        bit1 = 0.5*(1 + tanh((V(trim1, vss) - v_trim - v_trim_step)/v_trim_width));
+        bit2 = 0.5*(1 + tanh((V(trim2, vss) - v_trim - 2*v_trim_step)/v_trim_width));
+        bit3 = 0.5*(1 + tanh((V(trim3, vss) - v_trim - 3*v_trim_step)/v_trim_width));
+        bit4 = 0.5*(1 + tanh((V(trim4, vss) - v_trim - 4*v_trim_step)/v_trim_width));
+        bit5 = 0.5*(1 + tanh((V(trim5, vss) - v_trim - 5*v_trim_step)/v_trim_width));
         code = bit0 + 2*bit1 + 4*bit2 + 8*bit3 + 16*bit4 + 32*bit5;
 
         // ARRAY CURRENT
@@ -112,43 +122,62 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
 
         // COMPARATOR FOLDS
         // tau*ds/dt = tanh(gain*(s - x)) - s has its folds where
-        // gain*(1 - s^2) = 1, at x = +-x_fold.
+        // gain*(1 - s^2) = 1, at x = +-x_fold. tau scales with the period, so
+        // that the stiffness of s against the time step is the same at every
+        // frequency.
+        tau = tau_ratio/freq;
         s_fold = sqrt(1 - 1/gain);
         x_fold = s_fold - 0.5*ln((1 + s_fold)/(1 - s_fold))/gain;
 
         // The comparator leaves a fold late, by airy_zero times
         // (tau^2/(rate*gain*s_fold))^(1/3) for an integrator slope of rate,
         // while x runs on past x_fold by overshoot. The slope is widened by
-        // the same amount, so that the period stays exactly 1/freq.
-        overshoot = airy_zero*pow(pow(4*freq*x_fold*tau, 2)/(gain*s_fold), 1.0/3);
+        // the same amount, so that the period stays 1/freq.
+        overshoot = airy_zero*pow(pow(4*x_fold*tau_ratio, 2)/(gain*s_fold), 1.0/3);
         rate = 4*freq*(x_fold + overshoot);
 
         // START-UP
-        // Below v_start the integrator stands still and an offset larger than
-        // the hysteresis leaves the comparator only its low state. A supply
-        // that rises through v_start therefore starts the oscillator from the
-        // low branch with the output low, and a dip below it restarts it.
+        // Below v_start, and for t_hold after t = 0, the integrator stands
+        // still and an offset larger than the hysteresis leaves the
+        // comparator only its low state. A DC operating point is therefore
+        // taken on the low branch rather than at the unstable middle point,
+        // and a supply that rises through v_start starts the oscillator with
+        // the output low. A dip below v_start restarts it.
         running = 0.5*(1 + tanh((V(vdd, vss) - v_start)/v_start_width));
-        rate = rate*running;
+        if ($abstime >= t_hold)
+            started = 1;
+        else if ($abstime <= 0)
+            started = 0;
+        else
+            started = pow($abstime/t_hold, 2)*(3 - 2*$abstime/t_hold);
+        hold = 1 - running*started;
+        rate = rate*running*started;
 
         // OSCILLATOR
         // The leak gives x an operating point. It lengthens the period by
         // (4*freq*t_anchor)^-2/3, which is below 1e-8 at 1 Hz.
+        target = tanh(gain*(V(s) - V(x)) - hold_offset*hold);
         sign_s = tanh(V(s)/s_width);
-        I(s) <+ c_fast*ddt(V(s)) + c_fast/tau*(V(s) - tanh(gain*(V(s) - V(x)) - hold_offset*(1 - running)));
+        I(s) <+ c_fast*ddt(V(s)) + c_fast/tau*(V(s) - target);
         I(x) <+ c_state*ddt(V(x)) - c_state*rate*sign_s + c_state*V(x)/t_anchor;
 
-        // A step that carries x past a fold lets Newton land on the other
-        // branch early, which shortens the period by up to 0.5% at tmax of a
-        // few 100 us. The next step is bounded to a quarter of the time left
-        // to the fold, so the fold is approached geometrically and then
-        // passed at the comparator's own time scale.
-        $bound_step(0.25*abs(x_fold - V(x)*sign_s)/(rate + 1e-20) + tau);
+        // TIME STEP
+        // With steps far longer than tau the trapezoidal rule does not damp
+        // s: Newton lands on the other branch before the fold, and the
+        // output edge, taken inside one step, leaves ringing on the hd input.
+        // The next step is therefore bounded twice: to a quarter of the
+        // time left to the fold plus tau, so that the fold is approached
+        // geometrically and left at the comparator's own time scale, and to
+        // a quarter of the time s needs to reach 0 plus r_out*c_out, so that
+        // the output edge is taken in steps no longer than its own RC.
+        speed = abs(target - V(s))/tau;
+        $bound_step(min(0.25*max(x_fold - V(x)*sign_s, 0)/(rate + 1e-20) + tau,
+                        0.25*abs(V(s))/(speed + 1e-20) + r_out*c_out + 1e-3*tau));
 
         // OUTPUT AND SUPPLY
         high = 0.5*(1 + tanh(V(s)/s_width));
         I(vdd, out) <+ high*V(vdd, out)/r_out;
         I(out, vss) <+ (1 - high)*V(out, vss)/r_out + c_out*ddt(V(out, vss));
-        I(vdd, vss) <+ i_supply_ratio*i_array;
+        I(vdd, vss) <+ i_supply_ratio*i_array*running;
     end
 endmodule

@@ -4,6 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here expect.tcl]
 source [file join $root scripts model.tcl]
+source [file join $root scripts raw.tcl]
 
 # KIT FILES
 if {![info exists ::env(PDK_ROOT)]} {
@@ -127,6 +128,174 @@ expect "single-bit codes add their weight" {weights $trim_freq} {1.00 2.00 4.00 
 
 # OUTPUT
 expect "duty 50 +- 1% and swing at least 99%" {poor_outputs [concat $known $trim] [concat $known_results $trim_results]} {}
+
+# USER DECKS
+# Decks as a user writes them, with ngspice's default options: trapezoidal
+# rule, default trtol and the default maximum step. Each is run as it stands
+# and its raw file is read point by point, so that an edge taken inside one
+# step shows as a wrong period, duty or swing.
+proc run_case {name} {
+    set folder [file join $::folder cases $name]
+    set text [model::slurp [file join $::root tests cases $name.sp]]
+    runner::prepare $folder [string map [list @HEADER@ $::header @CELLS@ $::cells @OSDI@ $::osdi] $text]
+    if {[catch {exec sh -c "cd '$folder' && SPICE_ASCIIRAWFILE=1 exec ngspice -b -r run.raw run.sp > run.log 2>&1"} message]} {
+        error "ngspice failed on $name: $message"
+    }
+    set log [model::slurp [file join $folder run.log]]
+    if {[regexp -line {^.*\m(error|ERROR|Error)\M.*$} $log line]} {
+        error "ngspice error on $name: [string trim $line]"
+    }
+    return $folder
+}
+
+# Returns time, v(vdd) and v(out) of a finished case as three lists. ngspice
+# pads the point count of a raw file written during the run with blanks.
+proc case_waves {folder} {
+    set text [model::slurp [file join $folder run.raw]]
+    regsub -all -line {[ ]+$} $text {} text
+    model::spit [file join $folder trimmed.raw] $text
+    lassign [raw::read [file join $folder trimmed.raw]] names rows
+    set columns {}
+    foreach name {time v(vdd) v(out)} {
+        set column [lsearch -exact $names $name]
+        if {$column < 0} {
+            error "no $name in $folder/run.raw"
+        }
+        lappend columns $column
+    }
+    set waves {{} {} {}}
+    foreach row $rows {
+        foreach column $columns index {0 1 2} {
+            lset waves $index end+1 [lindex $row $column]
+        }
+    }
+    return $waves
+}
+
+# Rising and falling crossings of half the supply, interpolated between points.
+proc crossings {waves} {
+    lassign $waves times supplies outputs
+    set rises {}
+    set falls {}
+    set last {}
+    foreach time $times supply $supplies output $outputs {
+        set level [expr {$output - 0.5 * $supply}]
+        if {$last ne {}} {
+            lassign $last last_time last_level
+            if {($last_level < 0 && $level >= 0) || ($last_level > 0 && $level <= 0)} {
+                set crossing [expr {$last_time + ($time - $last_time) * $last_level / ($last_level - $level)}]
+                if {$level >= 0} {
+                    lappend rises $crossing
+                } else {
+                    lappend falls $crossing
+                }
+            }
+        }
+        set last [list $time $level]
+    }
+    return [list $rises $falls]
+}
+
+# Periods from the third rising edge on, each against the equation at point,
+# with duty and swing over the same span. Returns the misses.
+proc case_misses {name point periods} {
+    if {[catch {case_waves [run_case $name]} waves]} {
+        return [list $waves]
+    }
+    lassign [crossings $waves] rises falls
+    if {[llength $rises] < $periods + 3} {
+        return [list "[llength $rises] rising edges, not [expr {$periods + 3}]"]
+    }
+    set expected [model::frequency {} $point]
+    set vdd [dict get $point vdd]
+    set misses {}
+    set rises [lrange $rises 2 [expr {$periods + 2}]]
+    foreach start [lrange $rises 0 end-1] end [lrange $rises 1 end] {
+        set error [expr {1.0 / ($end - $start) / $expected - 1}]
+        if {abs($error) > 5e-4} {
+            lappend misses [format "period from %.6f s off by %+.4f%%" $start [expr {100 * $error}]]
+        }
+        set fall [lsearch -inline -real -sorted -bisect $falls $end]
+        if {$fall eq {} || $fall <= $start} {
+            lappend misses [format "no falling edge from %.6f s" $start]
+            continue
+        }
+        set duty [expr {100 * ($fall - $start) / ($end - $start)}]
+        if {abs($duty - 50) > 0.2} {
+            lappend misses [format "duty from %.6f s %.3f%%" $start $duty]
+        }
+    }
+    lassign $waves times supplies outputs
+    set highest -Inf
+    set lowest Inf
+    foreach time $times output $outputs {
+        if {$time >= [lindex $rises 0] && $time <= [lindex $rises end]} {
+            set highest [expr {max($highest, $output)}]
+            set lowest [expr {min($lowest, $output)}]
+        }
+    }
+    set swing [expr {100 * ($highest - $lowest) / $vdd}]
+    if {$swing < 99 || $swing > 101} {
+        lappend misses [format "swing %.3f%%" $swing]
+    }
+    return $misses
+}
+
+# A period within 0.05% of the equation is 1/20 of the smallest trim step
+# (1.05% at code 63). The model's own period is within 0.01% of 1/freq, and
+# the step bound at the output edge keeps the reading of an edge time to
+# about r_out*c_out, 19 ns. Duty within 0.2 points of 50% and a swing of 99 to
+# 101% of vdd allow the hd input's Miller kick and nothing like the 5 to 10%
+# ringing of an edge taken in one trapezoidal step.
+set typical {code 32 temp 27 vdd 1.8}
+expect "DC supply, hd load, plain tran" {case_misses model_dc $typical 8} {}
+expect "supply ramp, hd load, plain tran" {case_misses model_ramp $typical 8} {}
+expect "DC supply, capacitor load, maximum step" {case_misses model_dc_tmax $typical 8} {}
+expect "supply ramp, capacitor load, long print step" {case_misses model_ramp_long $typical 25} {}
+
+# TRIM PIN THRESHOLD
+# In the transistors a group is at least 99% on at 0.9 V and at most 4% on
+# at 0.1 V, at tt, ss_cold and ff_hot.
+expect "pins at 0.9 and 0.1 V count as code 21" {case_misses model_pins {code 21 temp 27 vdd 1.8} 8} {}
+
+# LOW SUPPLY
+# Above v_start the model runs its fitted supply law, also where the
+# transistors no longer follow it, and below v_start it holds out low.
+expect "at 1.2 V the model runs its supply law" {case_misses model_low_supply {code 32 temp 27 vdd 1.2} 8} {}
+proc held {} {
+    lassign [case_waves [run_case model_held]] times supplies outputs
+    if {[lindex $times end] < 0.999} {
+        return "run ended at [lindex $times end] s"
+    }
+    set highest [tcl::mathfunc::max {*}$outputs]
+    if {$highest > 0.008} {
+        return "out reached $highest V"
+    }
+    return held
+}
+expect "at 0.8 V out stays low" held held
+
+# SUPPLY CURRENT
+# Three operating points at 0, 0.5 and 1.8 V. The transistors draw nothing
+# without a supply, and the model's current must vanish with it.
+proc supply_currents {} {
+    set log [model::slurp [file join [run_case model_supply_off] run.log]]
+    set currents [regexp -all -line -inline {^i\(vdd\) = (\S+)$} $log]
+    if {[llength $currents] != 6} {
+        error "expected three supply currents in the log"
+    }
+    return [lmap {- current} $currents {expr {-$current}}]
+}
+proc supply_check {} {
+    lassign [supply_currents] off low on
+    set result {}
+    lappend result [expr {abs($off) < 1e-21 ? "none at 0 V" : "$off A at 0 V"}]
+    lappend result [expr {abs($low) < 1e-18 ? "none at 0.5 V" : "$low A at 0.5 V"}]
+    lappend result [expr {$on > 5e-10 && $on < 8e-10 ? "array current times the ratio at 1.8 V" : "$on A at 1.8 V"}]
+    return $result
+}
+expect "supply current vanishes with the supply" supply_check \
+    {{none at 0 V} {none at 0.5 V} {array current times the ratio at 1.8 V}}
 
 # INPUTS THAT MUST FAIL
 set point {{code 32 temp 27 vdd 1.8}}
