@@ -141,8 +141,8 @@ proc model::deck {header cells osdi parameters temp points} {
 
     set deck "* Badgiro model at $temp C\n$text\n.include $cells\n\n"
     append deck [string map [list @MODEL@ $model] {* SIMULATOR
-* Gear with trtol=0.2 as in benches/osc.sp. The default trtol steps across
-* the output edge and reads a 2% overshoot on the hd input as swing.
+* Gear with trtol=0.2 as in benches/osc.sp, so that the hd load is
+* integrated as in the whole-circuit runs that the model is compared with.
 .option gmin=1e-15 abstol=1e-13 vntol=1e-5
 .option method=gear trtol=0.2
 
@@ -310,4 +310,47 @@ proc model::run {folder header cells osdi parameters points} {
         }
     }
     return $results
+}
+
+# DEFAULTS FROM A FIT
+# Writes the values of a fitted .model line, such as the badgiro.model that
+# the model bench leaves in its run folder, into the module's parameter
+# lines, and keeps their end-of-line comments in their column.
+proc model::write_defaults {model_file} {
+    variable source
+    if {![regexp -line {^\.model\s+\S+\s+badgiro\s+(.*)$} [slurp $model_file] - line]} {
+        error "$model_file: no .model line of type badgiro"
+    }
+    set values {}
+    foreach pair $line {
+        if {![regexp {^(\w+)=(\S+)$} $pair - name value] || ![number $value]} {
+            error "$model_file: cannot read '$pair'"
+        }
+        dict set values $name $value
+    }
+    set lines {}
+    foreach text [split [slurp $source] \n] {
+        if {[regexp {^(\s*parameter\s+real\s+(\w+)\s*=\s*)([^\s;]+)(.*?)(\s*//.*)?$} $text - head name - tail comment]
+            && [dict exists $values $name]} {
+            set column [string first // $text]
+            set text "$head[dict get $values $name]$tail"
+            if {$comment ne {}} {
+                set text "$text[string repeat { } [expr {max(1, $column - [string length $text])}]][string trimleft $comment]"
+            }
+            dict unset values $name
+        }
+        lappend lines $text
+    }
+    if {[dict size $values]} {
+        error "$source: no parameter [join [dict keys $values] {, }]"
+    }
+    spit $source [join $lines \n]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[llength $::argv] != 2 || [lindex $::argv 0] ne "defaults"} {
+        puts stderr "usage: tclsh scripts/model.tcl defaults FILE.model"
+        exit 2
+    }
+    model::write_defaults [lindex $::argv 1]
 }

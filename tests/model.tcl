@@ -297,6 +297,31 @@ proc supply_check {} {
 expect "supply current vanishes with the supply" supply_check \
     {{none at 0 V} {none at 0.5 V} {array current times the ratio at 1.8 V}}
 
+# DEFAULTS FROM A FIT
+# Written into a copy of the module, whose defaults are then read back.
+proc fitted_defaults {line} {
+    set copy [file join $::folder badgiro.va]
+    set fit [file join $::folder fit.model]
+    file copy -force $::model::source $copy
+    model::spit $fit "$line\n"
+    set saved $::model::source
+    set ::model::source $copy
+    set failed [catch {model::write_defaults $fit} message]
+    set ::model::source $saved
+    if {$failed} {
+        error $message
+    }
+    set values {}
+    foreach name {q0 beta v_gidl} {
+        regexp -line "^\\s*parameter\\s+real\\s+$name\\s*=\\s*(\[^\\s;\]+).*$" [model::slurp $copy] - value
+        lappend values $value
+    }
+    return $values
+}
+expect "fit written into the defaults" {fitted_defaults ".model badgiro_fit badgiro q0=8.1e-12 beta=1.03"} {8.1e-12 1.03 0.103}
+expect_error "fit with an unknown parameter" {fitted_defaults ".model badgiro_fit badgiro q00=8.1e-12"} "*no parameter q00"
+expect_error "fit without a badgiro line" {fitted_defaults ".model badgiro_fit nmos q0=8.1e-12"} "*no .model line of type badgiro"
+
 # INPUTS THAT MUST FAIL
 set point {{code 32 temp 27 vdd 1.8}}
 expect_error "unknown parameter name" {model::run [file join $folder fail] $header $cells $osdi {i_gidll 1e-12} $point} \
