@@ -5,9 +5,10 @@
 // a DC source from t = 0 or a ramp, and no simulator option is needed: the
 // model bounds its own time step at the folds and the output edges, so a
 // plain tran with ngspice's defaults holds the frequency of the equation.
-// The model is fitted from 1.62 to 1.98 V. Below 1.62 V it extrapolates its
-// fitted supply law, which departs from the transistors once the clamp can
-// no longer hold vg at vref, and below v_start it holds out low.
+// The model is valid from 1.62 to 1.98 V, where it is fitted. Below 1.62 V it
+// extrapolates its supply law down to 1.0 V, although the transistors leave
+// that law below 1.55 V and run faster (206 Hz at 1.4 V, tt, code 32), and
+// below v_start it holds out low and draws no supply current.
 
 `include "disciplines.vams"
 
@@ -17,11 +18,13 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     electrical vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out;
     electrical x, s;                                // integrator and comparator states, in volts
 
-    // The defaults are the model bench's fit at the typical corner.
+    // The defaults are the fit that the model bench printed at tt
+    // (signoff sim signoff/badgiro.toml model --corner tt), written in by
+    // tclsh scripts/model.tcl defaults with its badgiro.model.
 
     // ARRAY CURRENT
     parameter real i_gidl = 1.38264e-12;            // A, GIDL current of one unit at 27 C
-    parameter real tc_gidl = -7.31527e-5;           // 1/K
+    parameter real tc_gidl = -7.31527e-05;          // 1/K
     parameter real i_junction = 3.58992e-15;        // A, junction current of one unit at 27 C
     parameter real ea = 0.8;                        // eV, junction activation energy
     parameter real i_leak = 5.70038e-13;            // A, code-independent leakage at 27 C
@@ -36,13 +39,13 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     parameter real v_trim_width = 0.07 from (0:inf); // V
 
     // CHARGE PER PERIOD
-    parameter real q0 = 7.93278e-12 from (0:inf);   // C, at 27 C and 1.8 V
-    parameter real qv1 = 0.757657;                  // 1/V
-    parameter real qv2 = -0.117844;                 // 1/V^2
-    parameter real qt1 = 6.90975e-4;                // 1/K
-    parameter real qt2 = -2.03906e-6;               // 1/K^2
-    parameter real beta = 1.02194;                  // exponent of the frequency in the array current
-    parameter real i_ref = 90e-12 from (0:inf);     // A
+    parameter real q0 = 7.93847e-12 from (0:inf);   // C, at 27 C and 1.8 V
+    parameter real qv1 = 0.756415;                  // 1/V
+    parameter real qv2 = -0.122993;                 // 1/V^2
+    parameter real qt1 = 0.000689176;               // 1/K
+    parameter real qt2 = -2.10084e-06;              // 1/K^2
+    parameter real beta = 1.02041;                  // exponent of the frequency in the array current
+    parameter real i_ref = 9e-11 from (0:inf);      // A
 
     // SUPPLY AND OUTPUT
     parameter real i_supply_ratio = 6.99727;        // supply current over array current, above v_start
