@@ -464,11 +464,12 @@ CI). After a 5 ms dip of the supply to 0.5 V the timer restarts at its
 frequency within 2.2%, and after a 10 us supply step across the range ``vg``
 returns within 3 mV in 6.9 ms or less.
 
-The model holds ``out`` low while the supply is below 1 V and starts on the
-ramp, so its first edge comes earlier than the transistors' (23 ms at code
-32, tt). A deck must ramp the model's supply from below 1 V, because a
-transient that starts with the supply already up leaves it at its unstable
-middle point.
+The model holds ``out`` low while the supply is below about 0.9 V and gives
+its first rising edge about a quarter period after the supply passes it, so
+its first edge comes earlier than the transistors' (22.5 ms after the start
+of a 1 ms ramp at code 32 and tt, ``tests/cases/model_ramp.sp``, model). A
+supply that is up from t = 0 starts it in the same way, from t = 0 (22.2 ms,
+``tests/cases/model_dc.sp``, model).
 
 Jitter
 ------
@@ -541,6 +542,88 @@ model bench writes each corner's fit as a ``.model`` line
    pre_osdi build/model/badgiro.osdi
    ...
 
+The model needs no simulator option. It bounds its own time step as the
+comparator nears a fold and while the output switches, so a plain ``tran``
+with ngspice's defaults (trapezoidal rule, default trtol and maximum step)
+runs at the frequency of its equation, from a DC supply or a ramp, with the
+hd inverter or a capacitor as load. Four such decks
+(``tests/cases/model_*.sp``) hold every period within 0.01% of the equation,
+the duty at 50.00% and the output within 0.6 mV of the rails
+(``tests/model.tcl``, model).
+
+The model is fitted from 1.62 to 1.98 V and is valid only there. Below
+1.62 V it extrapolates its fitted supply law down to 1.0 V. It releases the
+oscillator around ``v_start`` (0.9 V), and below 0.85 V it holds ``out`` low
+and its supply current falls to zero. The transistors leave the supply law
+below 1.55 V and run far faster, so the model must not be used there:
+
+.. list-table:: Code 32 at tt below the fitted supply range
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - vdd
+     - Transistors
+     - Model
+     - Transistors' power
+     - Model's power
+   * - 1.55 V
+     - 14.45 Hz
+     - 14.00 Hz
+     - 0.98 nW
+     - 0.97 nW
+   * - 1.5 V
+     - 19.79 Hz
+     - 14.76 Hz
+     - 1.18 nW
+     - 0.94 nW
+   * - 1.4 V
+     - 206.3 Hz
+     - 16.59 Hz
+     - 8.08 nW
+     - 0.88 nW
+   * - 1.2 V
+     - 154.1 Hz
+     - 22.41 Hz
+     - 3.95 nW
+     - 0.75 nW
+   * - 1.0 V
+     - 86.65 Hz
+     - 35.57 Hz
+     - 1.43 nW
+     - 0.63 nW
+
+The transistors' figures are from the oscillator bench
+(``signoff sim signoff/badgiro.toml osc --corner tt --samples 0 -j 1 --at
+vdd=1.0,1.2,1.4,1.5,1.55``, extracted array and mirror, other blocks
+schematic), and the model's from its equation with the tt defaults, which
+the model follows within 0.01% at 1.2 V (``tests/cases/model_low_supply.sp``).
+
+A trim pin is read against vss, as the gates of its group's switch read it.
+A larger group needs more switch current, so its threshold rises by about
+30 mV for each bit. A DC sweep of one pin at a time, with the others at 0 V
+and ``vg`` at 1.45 V, gave the following pin voltages (extracted array):
+
+.. list-table:: Trim pin thresholds
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Group on
+     - ss_cold
+     - tt
+     - ff_hot
+   * - half, trim0 to trim5
+     - 0.433 to 0.593 V
+     - 0.330 to 0.483 V
+     - 0.198 to 0.349 V
+   * - 99%, trim5
+     - 0.827 V
+     - 0.732 V
+     - 0.607 V
+
+A pin therefore counts as on from 0.9 V at every corner, and the model takes
+the tt thresholds. Its last three parameters below are from this sweep and
+are not refitted at other corners.
+
 .. list-table:: Model parameters
    :header-rows: 1
    :widths: 22 14 64
@@ -561,23 +644,31 @@ model bench writes each corner's fit as a ``.model`` line
      - 1.45 V, 0.103 V
      - reference of the fit and the e-folding voltage of the array current
    * - q0, qv1, qv2
-     - 7.93 pC, 0.758 /V, -0.118 /V^2
+     - 7.94 pC, 0.756 /V, -0.123 /V^2
      - charge per period at 27 C and 1.8 V, and its supply terms
    * - qt1, qt2
-     - 6.9e-4 /K, -2.0e-6 /K^2
+     - 6.9e-4 /K, -2.1e-6 /K^2
      - temperature terms of the charge
    * - beta, i_ref
-     - 1.022, 90 pA
+     - 1.020, 90 pA
      - exponent of the frequency in the array current, about i_ref
    * - i_supply_ratio
      - 7.0
      - supply current over array current
+   * - v_trim, v_trim_step, v_trim_width
+     - 0.33 V, 31 mV, 70 mV
+     - pin voltage at which trim0's group is half on, the rise per bit, and
+       the width of the turn-on
 
-The model bench fits these at each corner from block runs: the array
-current with the clamp at codes 0, 32 and 63 at 0, 27 and 70 C, and the
-ring and buffer's frequency against the current drawn from ``vg``, at 1.62,
-1.8 and 1.98 V at the corner's temperature and at 0, 27 and 70 C at its
-supply. It then runs the model and the whole circuit at codes 0, 32 and 63.
+The fitted values and the defaults come from the model bench at tt
+(``signoff sim signoff/badgiro.toml model --corner tt --samples 0 -j 1``),
+whose ``badgiro.model`` was written into the module with ``tclsh
+scripts/model.tcl defaults FILE``. The model bench fits these at each corner
+from block runs: the array current with the clamp at codes 0, 32 and 63 at
+0, 27 and 70 C, and the ring and buffer's frequency against the current drawn
+from ``vg``, at 1.62, 1.8 and 1.98 V at the corner's temperature and at 0, 27
+and 70 C at its supply. It then runs the model and the whole circuit at
+codes 0, 32 and 63.
 
 What was not simulated
 ----------------------

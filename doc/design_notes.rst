@@ -342,3 +342,75 @@ a test with two refused runs passed or failed with the timing of the two
 ngspice processes (``tests/runner.tcl`` failed once, with the two
 messages swapped, in the runs of ``make tcltest`` made while working). The runner now raises them in the order of the runs, and
 five runs of the test in a row passed.
+
+Model under the default simulator options
+-----------------------------------------
+
+A deck as a user writes it, with a plain ``.tran 1m 1`` and no ``.option``
+line, ran the model at 11.25 to 12.95 Hz from period to period where its
+equation gives 11.25 Hz (code 32, tt defaults, model), and with a DC supply
+from t = 0 it sat at its middle point with ``out`` at 0.9 V. The comparator's
+1 ns time constant against millisecond steps left the trapezoidal rule an
+undamped mode on ``s``, so the error left by each jump persisted, Newton fell
+off the branch as much as 7% of a half period before the fold, and the output
+edge, taken inside one step, rang by up to 10% of vdd on the output, whose
+femtocoulombs the step control does not see. The model's own decks had hidden
+this with Gear and ``trtol=0.2``.
+
+The comparator's time constant is now 1e-5 of the period. The step is
+bounded to a quarter of the time left to the fold plus that time constant,
+counted as zero once ``x`` is past the fold (the bound had grown again there),
+and to a quarter of the time ``s`` needs to reach zero plus ``r_out*c_out``,
+so the output edge is taken in steps of about 19 ns. For the first
+microsecond the comparator is held low, so the operating point lies on the
+low branch. Four default-option decks under ``tests/cases`` now hold every
+period within 0.01% of the equation (``tests/model.tcl``, model).
+
+Model at low supply
+-------------------
+
+Held at 1.0 V the model ran at half its slope and with half its start-up
+offset, because its release threshold ``v_start`` was 1.0 V, and its fitted
+supply law does not describe the transistors there anyway: the oscillator
+bench at tt and code 32 gave 14.45, 19.79, 206.3, 154.1 and 86.65 Hz at
+1.55, 1.5, 1.4, 1.2 and 1.0 V (``signoff sim signoff/badgiro.toml osc
+--corner tt --samples 0 -j 1 --at vdd=1.0,1.2,1.4,1.5,1.55``, extracted array
+and mirror), against 14.0 to 35.6 Hz from the model. The model is not made
+to follow this. Its header and the datasheet give 1.62 to 1.98 V as its
+valid range, ``v_start`` is 0.9 V, so 1.0 V lies on the extrapolated law, and
+``tests/model.tcl`` checks the law at 1.2 V and the held output at 0.8 V.
+
+Trim pin threshold
+------------------
+
+The model switched a trim group at half the supply, with a 20 mV width, so a
+pin at 0.9 V counted as half a bit. The group's switch is two
+nfet_g5v0d10v5 W=0.42 L=8 in series with the pin on both gates, and its
+subthreshold current only has to carry the group's few picoamperes. A DC
+sweep of each pin from 0 V to vdd, the other pins at 0 V and ``vg`` at
+1.45 V, on the extracted array with the corner's MOS models, put the pin
+voltage at which a group is half on at 0.330 V (trim0) to 0.483 V (trim5) at
+tt, 0.433 to 0.593 V at ss_cold and 0.198 to 0.349 V at ff_hot, about 30 mV
+higher for each bit because each larger group needs twice the current. Every
+group is 99% on by 0.83 V. The model now takes the tt thresholds (``v_trim``,
+``v_trim_step``, ``v_trim_width``), and a deck with pins at 0.9 and 0.1 V runs
+at code 21 within 0.05% (``tests/cases/model_pins.sp``).
+
+Model supply current without a supply
+-------------------------------------
+
+The model drew 7 times the array current, 0.62 nA, from ``vdd`` whatever the
+supply, also at 0 V, where the transistors draw nothing. The current is now
+scaled by the same release factor as the oscillator, so it falls to zero
+below ``v_start``, and ``tests/cases/model_supply_off.sp`` checks it at 0, 0.5
+and 1.8 V.
+
+Model defaults
+--------------
+
+The module's defaults and the datasheet's parameter table were an earlier
+fit: ``beta``, ``q0``, ``qv1``, ``qv2``, ``qt1`` and ``qt2`` differed from what the
+model bench printed at tt (beta 1.02194 against 1.02041, q0 7.933 against
+7.938 pC). ``tclsh scripts/model.tcl defaults FILE`` now writes a bench's
+``badgiro.model`` into the module's parameter lines, and the defaults are
+the model bench's tt fit.
