@@ -17,13 +17,19 @@ xcopy_n pb nb 0 0 sky130_fd_pr__nfet_01v8 l=12 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 
 xdiode_p pb pb vdd vdd sky130_fd_pr__pfet_01v8 l=12 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HELD STATES
-* Each stage holds its own output, so its supply current is the leakage of its idle half.
+* Each stage holds its own output, so its supply current is the leakage of its
+* idle half. Each output also carries the released kick device of the ring
+* node it stands for: the high one an nfet to vss as on tap and the even nodes
+* (kick low), the low one a pfet from the metered supply as on the odd nodes
+* (kick_b high).
 rin_low in_low 0 1k
 rin_high hi in_high 1k
 vleak_high vdd supply_high 0
 xheld_high supply_high 0 in_low out_high nb pb ring_stage
+xkick_high out_high 0 0 0 sky130_fd_pr__nfet_01v8 l=12 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 vleak_low vdd supply_low 0
 xheld_low supply_low 0 in_high out_low nb pb ring_stage
+xkick_low out_low supply_low supply_low supply_low sky130_fd_pr__pfet_01v8 l=3 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * STARVE CURRENTS
 * Output held at mid-rail through 1k, so each starve device carries its full current.
@@ -61,5 +67,8 @@ let ratio = starve/leak
 echo "starve_pa = $&starve_pa"
 echo "leak_pa = $&leak_pa"
 echo "ratio = $&ratio"
+
+* Without quit, ngspice -b runs the analysis again after this block.
+quit
 .endc
 .end
