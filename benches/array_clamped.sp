@@ -13,19 +13,7 @@ rref refs vref 10k
 vground vss 0 0
 
 * TRIM PINS
-* Bit k of code, from the supply or ground through 1k.
-vt0 t0s vss {vsupply*(code-2*floor(code/2))}
-vt1 t1s vss {vsupply*(floor(code/2)-2*floor(code/4))}
-vt2 t2s vss {vsupply*(floor(code/4)-2*floor(code/8))}
-vt3 t3s vss {vsupply*(floor(code/8)-2*floor(code/16))}
-vt4 t4s vss {vsupply*(floor(code/16)-2*floor(code/32))}
-vt5 t5s vss {vsupply*floor(code/32)}
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rt3 t3s t3 1k
-rt4 t4s t4 1k
-rt5 t5s t5 1k
+.include benches/trim_pins.sp
 
 * SOURCE AND CLAMP
 * vmeter reads the current that the clamp delivers to the array and its well.
