@@ -36,12 +36,9 @@ bsink  sink vss i = {ibias}*exp((v(sink) - {vref})/0.1)
 xwell  sink vss gidl_well
 
 * CLAMP, RING AND BUFFER
-* The top level's blocks and wire loads without its GIDL source.
+* The top level's blocks without its GIDL source.
 xbias   vdd vss vref vg nb pb kick kick_b badgiro_bias
-xring   vdd vss nb pb kick kick_b tap ring
-xbuffer vdd vss tap out nb pb kick_b schmitt_buffer
-ctap    tap vss 5f
-cout    out vss 5f
+xosc    vdd vss nb pb kick kick_b tap out badgiro_oscillator
 xload   out vss vss vddl vddl wake sky130_fd_sc_hd__inv_1
 
 .control
