@@ -2,7 +2,7 @@
 
 .param code=0
 
-.include spice/gidl_well.spice
+.include spice/badgiro.spice
 
 * SUPPLY AND REFERENCE
 vsup sup 0 {vdd}
@@ -12,60 +12,29 @@ rref refs vref 10k
 vground vss 0 0
 
 * TRIM PINS
-* Bit k of code, from the supply or ground through 10k.
-vt0 t0s vss {vdd*(code-2*floor(code/2))}
-vt1 t1s vss {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2s vss {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3s vss {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4s vss {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 t5s vss {vdd*floor(code/32)}
-rt0 t0s t0 10k
-rt1 t1s t1 10k
-rt2 t2s t2 10k
-rt3 t3s t3 10k
-rt4 t4s t4 10k
-rt5 t5s t5 10k
+.include benches/trim_pins.sp
 
 * CLAMP
-xarray  vg t0 t1 t2 t3 t4 t5 vss gidl_source
-xwell   vg vss gidl_well
-xota    vdd vss vref vg gate nb clamp_ota
-xmirror vdd vss probe vg nb pb mirror
-xstart  vdd vss gate vg kick kick_b startup
+* The top level's blocks, with the bias block's two halves placed apart so that
+* the probe can open gate between the OTA output and the mirror.
+xsource vg t0 t1 t2 t3 t4 t5 vss badgiro_source
+xamp    vdd vss vref vg gate nb kick kick_b badgiro_amplifier
+xcopy   vdd vss probe vg nb pb badgiro_mirror
 
 * LOOP BREAK
 * Tian probe between the OTA output and the pass gate.
 vprobe probe gate dc 0 ac 0
 iprobe vss probe dc 0 ac 0
 
-* RING BIAS LOAD
-* Gate capacitance of the nine starve devices on each bias line.
-xn1 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn5 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn6 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn7 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn8 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn9 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp1 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp3 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp4 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp5 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp6 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp7 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp8 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp9 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-
-* WIRE LOADS
-* vg has no estimate because the extracted array carries its wiring.
-cgate  gate   vss 8f
-cnb    nb     vss 15f
-cpb    pb     vss 15f
-ckick  kick   vss 10f
-ckickb kick_b vss 10f
+* RING AND BUFFER
+* They load nb and pb as in the top level, held still by their kick pins as
+* at start-up, which leaves their starve and limiter devices as plain gate
+* loads. The ring has no DC state of its own: at the balanced state that op
+* finds, every stage's gain multiplies those gates' capacitance, and the
+* unity-gain frequency at code 0 fell from 77 Hz to 2.5 Hz (tt, schematic).
+rhold   vdd kick_held 10k
+rholdb  kick_held_b vss 10k
+xosc    vdd vss nb pb kick_held kick_held_b tap out badgiro_oscillator
 
 .control
 set num_threads=1
@@ -119,7 +88,7 @@ foreach c 0 63
   * The tail margin shrinks with the supply, so every corner is also solved at 1.62 V.
   alter vsup 1.62
   op
-  let above_tail = 1000*(v(gate)-v(xota.tail))
+  let above_tail = 1000*(v(gate)-v(xamp.xota.tail))
   let below_vdd = 1000*(v(vdd)-v(gate))
   echo "code $c at 1.62 V: gate $&above_tail mV above tail, $&below_vdd mV below vdd"
   if above_tail < $worst_hr
@@ -131,5 +100,8 @@ foreach c 0 63
 end
 echo "phase_margin_deg = $worst_pm"
 echo "headroom_mv = $worst_hr"
+
+* Without quit, ngspice -b runs the deck again after this block.
+quit
 .endc
 .end
