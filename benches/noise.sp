@@ -2,7 +2,7 @@
 
 .param code=32
 
-.include spice/gidl_well.spice
+.include spice/badgiro.spice
 
 * SUPPLY AND REFERENCE
 * The reference source is noiseless, so the figures leave out the noise of
@@ -13,20 +13,13 @@ vreference vref 0 dc {vref} ac 1
 vground vss 0 0
 
 * TRIM PINS
-vt0 t0 vss {vdd*(code-2*floor(code/2))}
-vt1 t1 vss {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2 vss {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3 vss {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4 vss {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 t5 vss {vdd*floor(code/32)}
+.include benches/trim_pins.sp
 
 * CLAMP
-xarray  vg t0 t1 t2 t3 t4 t5 array_return gidl_source
-varray  array_return vss 0
-xwell   vg vss gidl_well
-xota    vdd vss vref vg gate nb clamp_ota
-xmirror vdd vss gate vg nb pb mirror
-xstart  vdd vss gate vg kick kick_b startup
+* varray reads what the array and its well draw from vg.
+varray  vg array 0
+xsource array t0 t1 t2 t3 t4 t5 vss badgiro_source
+xbias   vdd vss vref vg nb pb kick kick_b badgiro_bias
 
 * ARRAY SHOT NOISE
 * BSIM4 gives GIDL no noise, so the array current gets full shot noise here.
@@ -37,26 +30,18 @@ rshot shot vss 1g
 vshot shot vss 0
 fshot vg vss vshot 1
 
-* RING BIAS LOAD
-* Nine starve devices on each bias line, one of each conducting.
+* RING AND BUFFER
+* They load nb and pb as in the top level, held still by their kick pins as
+* at start-up, so that their starve and limiter devices are plain gate loads
+* (benches/loop.sp says why).
+rhold   vdd kick_held 10k
+rholdb  kick_held_b vss 10k
+xosc    vdd vss nb pb kick_held kick_held_b tap out badgiro_oscillator
+
+* SENSED STARVE DEVICES
+* One more of each starve device, copying nb and pb as a ring stage does.
 xn1 drain_n nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn5 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn6 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn7 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn8 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn9 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 xp1 drain_p pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp3 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp4 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp5 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp6 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp7 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp8 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp9 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
 
 * STARVE CURRENT SENSE
 * Both drains are held at mid-supply by ideal sources, so each sense source
@@ -71,13 +56,6 @@ hsense_n out_n vss vsense_n 1
 hsense_p out_p vss vsense_p 1
 hsum_n   out_sum sum_mid vsense_n 0.5
 hsum_p   sum_mid vss vsense_p 0.5
-
-* WIRE LOADS
-cgate  gate   vss 8f
-cnb    nb     vss 15f
-cpb    pb     vss 15f
-ckick  kick   vss 10f
-ckickb kick_b vss 10f
 
 .control
 set num_threads=1
