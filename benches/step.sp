@@ -3,94 +3,68 @@
 .param code=0
 .param vfar={vdd < 1.8 ? 1.98 : 1.62}
 
-.include spice/gidl_well.spice
+.include spice/badgiro.spice
 
 * SUPPLY AND REFERENCE
-* Ramp in 1 ms, then 10 us steps to the far end of 1.62..1.98 V at 40 ms and back at 80 ms.
-vsup sup 0 pwl(0 0 1m {vdd} 40m {vdd} 40.01m {vfar} 80m {vfar} 80.01m {vdd})
+* Ramp in 1 ms, then 10 us steps to the far end of 1.62..1.98 V at 40 ms and
+* back at 190 ms. Each window lasts 150 ms, longer than the row's limit.
+vsup sup 0 pwl(0 0 1m {vdd} 40m {vdd} 40.01m {vfar} 190m {vfar} 190.01m {vdd})
 rsup sup vdd 10
 vrefs refs 0 pwl(0 0 1m {vref})
 rref refs vref 10k
 vground vss 0 0
 
 * TRIM PINS
-* Bit k of code, from the supply or ground through 10k.
-vt0 t0s vss {vdd*(code-2*floor(code/2))}
-vt1 t1s vss {vdd*(floor(code/2)-2*floor(code/4))}
-vt2 t2s vss {vdd*(floor(code/4)-2*floor(code/8))}
-vt3 t3s vss {vdd*(floor(code/8)-2*floor(code/16))}
-vt4 t4s vss {vdd*(floor(code/16)-2*floor(code/32))}
-vt5 t5s vss {vdd*floor(code/32)}
-rt0 t0s t0 10k
-rt1 t1s t1 10k
-rt2 t2s t2 10k
-rt3 t3s t3 10k
-rt4 t4s t4 10k
-rt5 t5s t5 10k
+.include benches/trim_pins.sp
 
 * CLAMP
-xarray  vg t0 t1 t2 t3 t4 t5 vss gidl_source
-xwell   vg vss gidl_well
-xota    vdd vss vref vg gate nb clamp_ota
-xmirror vdd vss gate vg nb pb mirror
-xstart  vdd vss gate vg kick kick_b startup
+xsource vg t0 t1 t2 t3 t4 t5 vss badgiro_source
+xbias   vdd vss vref vg nb pb kick kick_b badgiro_bias
 
-* RING BIAS LOAD
-* Gate capacitance of the nine starve devices on each bias line.
-xn1 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn2 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn3 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn4 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn5 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn6 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn7 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn8 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xn9 vss nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp1 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp2 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp3 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp4 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp5 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp6 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp7 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp8 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-xp9 vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=12 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1
-
-* WIRE LOADS
-* vg has no estimate because the extracted array carries its wiring.
-cgate  gate   vss 8f
-cnb    nb     vss 15f
-cpb    pb     vss 15f
-ckick  kick   vss 10f
-ckickb kick_b vss 10f
+* RING AND BUFFER
+* They load nb and pb as in the top level, held still by their kick pins as
+* at start-up, so that the run stays a clamp-only one of a few seconds
+* (benches/loop.sp says why they are held).
+rhold   vdd kick_held 10k
+rholdb  kick_held_b vss 10k
+xosc    vdd vss nb pb kick_held kick_held_b tap out badgiro_oscillator
 
 .control
 set num_threads=1
-tran 10u 120m 0 50u
-let error = abs(v(vg)-v(vref))
+save v(vg) v(vdd)
+tran 10u 340m 0 50u
 
 * RECOVERY AFTER EACH STEP
+* The band is centred on vg's mean over the last 10 ms before the next step
+* or the end, because vg need not return to its value before the step. A run
+* still outside the band at that point counts as the whole window, which fails
+* the row.
 set recover_ms = 0
-foreach edge 40m 80m
+foreach edge 40m 190m
   let start = $edge
-  let stop = start + 40m
-  let window_end = stop - 0.1m
+  let stop = start + 150m
+  let final_from = stop - 10m
+  meas tran centre avg v(vg) from=$&final_from to=$&stop
+  let error = abs(v(vg) - centre)
   meas tran peak max error from=$&start to=$&stop
-  meas tran tail find error at=$&window_end
-  let recovered = 0
-  if peak > 3m
-    meas tran settled when error=3m fall=last from=$&start to=$&stop
-    let recovered = 1000*(settled - start)
+  meas tran tail find error at=$&stop
+  let recovered = 150
+  if tail <= 3m
+    let recovered = 0
+    if peak > 3m
+      let settled = stop
+      meas tran settled when error=3m fall=last from=$&start to=$&stop
+      let recovered = 1000*(settled - start)
+    end
   end
-  * Still outside the band at the end of the window counts as the whole window.
-  if tail > 3m
-    let recovered = 40
-  end
-  echo "step at $edge: vg off by up to $&peak V, back within 3 mV after $&recovered ms"
+  echo "step at $edge: vg settles to $&centre V, off by up to $&peak V, within 3 mV after $&recovered ms"
   if recovered > $recover_ms
     set recover_ms = $&recovered
   end
 end
 echo "recover_ms = $recover_ms"
+
+* Without quit, ngspice -b runs the deck again after this block.
+quit
 .endc
 .end
