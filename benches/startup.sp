@@ -8,26 +8,37 @@
 
 .include benches/fixture.sp
 .tran 2u {tstop} 0 200u
+.option trtol=0.2
 
 .control
 set num_threads=1
 save v(out) v(vdd) v(xdut.vg) v(xdut.tap)
-let time_ms = 0
+* Each run opens a new plot, so the worst time is carried as a variable.
+set time_ms = 0
+set unsettled = 0
 foreach trim 0 63
   alterparam code = $trim
   reset
   run
 
   * CLAMP SETTLED
-  * The last crossing of either edge of a 5 mV band around vref. A run that
-  * never crosses one edge keeps zero for it.
+  * The last crossing of either edge of a 5 mV band around the run's final vg,
+  * its mean over the last 10 ms. vg rises from zero, so it must cross the
+  * lower edge, and a run without that crossing has not settled and prints no
+  * time. The upper edge is crossed only after an overshoot.
   meas tran vsupply find v(vdd) at=2m
-  let band_low = 1.445
-  let band_high = 1.455
-  let settled_low = 0
+  let final_to = time[length(time)-1]
+  let final_from = final_to - 10m
+  meas tran vg_final avg v(xdut.vg) from=$&final_from to=$&final_to
+  let band_low = vg_final - 5m
+  let band_high = vg_final + 5m
+  let settled_low = -1
   let settled_high = 0
   meas tran settled_low when v(xdut.vg)=$&band_low cross=last
   meas tran settled_high when v(xdut.vg)=$&band_high cross=last
+  if settled_low < 0
+    set unsettled = 1
+  end
   let settled = settled_low
   if settled_high > settled_low
     let settled = settled_high
@@ -50,14 +61,18 @@ foreach trim 0 63
   let edge = time[length(time)-1]
   meas tran edge when v(out)=$&half cross=1 td=$&start
   let start_ms = 1e3*(edge - 1m)
-  echo "code $trim: clamp settled at $&settled s, first tap edge at $&tap_edge s, first edge at $&edge s"
-  if start_ms > time_ms
-    let time_ms = start_ms
+  echo "code $trim: vg settled to $&vg_final V at $&settled s, first tap edge at $&tap_edge s, first edge at $&edge s"
+  if start_ms > $time_ms
+    set time_ms = $&start_ms
   end
 end
-echo "time_ms = $&time_ms"
+if $unsettled
+  echo "vg did not settle, so no start-up time is given"
+else
+  echo "time_ms = $time_ms"
+end
 
-* ngspice -b runs the .tran line again after this block unless it quits here
+* Without quit, ngspice -b runs the .tran line once more after this block.
 quit
 .endc
 .end
