@@ -342,3 +342,91 @@ a test with two refused runs passed or failed with the timing of the two
 ngspice processes (``tests/runner.tcl`` failed once, with the two
 messages swapped, in the runs of ``make tcltest`` made while working). The runner now raises them in the order of the runs, and
 five runs of the test in a row passed.
+
+Bias line loads in the clamp benches
+------------------------------------
+
+The loop, step and noise benches typed their own copy of the bias block and
+loaded ``nb`` and ``pb`` with the nine starve devices of the ring only. The
+buffer's limiters (about 310 um2 of gate on ``nb`` and 210 um2 on ``pb``)
+were missing. The top level now places its clamp as two subcircuits,
+``badgiro_amplifier`` (OTA, start-up) and ``badgiro_mirror`` (pass device and
+copies), and its ring and buffer as ``badgiro_oscillator``, and every bench
+places those. The top level was flattened from the schematic netlists before
+and after the split, with the new level of instance names left out, and
+``tclsh scripts/netlist_diff.tcl`` found the same 639 devices in both. The
+oscillator bench at tt (extracted core) moved from 11.192 to 11.184 Hz with
+it, and its output fall time, a datasheet figure, from 0.057 to 0.184 us. A
+run with the former trim sources gave 11.204 Hz and 0.241 us, so the fall
+time follows the simulator's time points rather than the circuit.
+
+With the real ring and buffer on the bias lines, the loop bench's operating
+point put every stage at its balanced point, where the stage gain multiplies
+the gate capacitance of the starve devices. The unity-gain frequency at code
+0 fell from 77 to 2.5 Hz and the margin rose to 90 degrees
+(``signoff sim signoff/badgiro.toml loop --corner tt``, extracted core). The ring
+has no DC state of its own, so the loop, step and noise benches hold the ring
+and buffer still through their kick pins, as at start-up, and their devices
+then load the lines with their gate capacitance as between edges. The worst
+phase margin went from 56.9, 57.3 and 52.1 degrees to 58.8, 58.9 and 53.8
+degrees at tt, ss_cold and ff_hot (same command at each corner).
+
+Leakage bench without the kick devices
+--------------------------------------
+
+The leakage bench left out the released kick device on each ring node. A
+held-high stage now carries the kick nfet to vss of the tap and even nodes,
+and a held-low stage the kick pfet to vdd of the odd nodes, from its metered
+supply. The ratio at 70 C went from 110, 156 and 73 to 67, 90 and 46 at the
+tt, ss_cold and ff_hot processes (``signoff sim signoff/badgiro.toml leak``,
+schematic). The row's minimum is 10.
+
+Start-up settling band
+----------------------
+
+The startup bench counted the clamp as settled at the last crossing of 1.445
+or 1.455 V, and both measures were allowed to fail, so with ``vg`` outside
+that band the time was set by the first output edge alone. The band is now
+5 mV either side of the run's final ``vg`` (its mean over the last 10 ms).
+``vg`` rises from zero, so a run without a crossing of the lower edge has
+not settled and prints no time, and that measure is no longer in
+``may_fail``. The bench also gets ``trtol=0.2`` as the other whole-circuit
+benches have. The start-up time went from 97.7, 13.9 and 125.1 ms to 97.9,
+13.9 and 124.4 ms at tt, ss_cold and ff_hot (``signoff sim
+signoff/badgiro.toml startup``, extracted core).
+
+Supply step windows
+-------------------
+
+The step bench judged recovery in 40 ms windows against the 100 ms limit and
+against ``vg`` before the step. A recovery longer than the window voided the
+run, a ``vg`` that entered the band and left it again printed the capped
+40 ms and passed, and a reference that moves with the supply would never let
+``vg`` return. The band is now centred on ``vg``'s mean over the last 10 ms
+before the next step or the end, the steps are 150 ms apart with 150 ms after
+the second, and a run outside the band at that point prints the whole window,
+which fails the row. The worst recovery went from 4.8, 4.0 and 6.9 ms to 4.8,
+4.2 and 6.4 ms at tt, ss_cold and ff_hot (``signoff sim signoff/badgiro.toml
+step``, extracted core). The bench stays a clamp-only run of about a minute.
+
+Trim pins in a supply dip
+-------------------------
+
+The fixture held the trim pins at full level while ``vdd`` dipped to 0.5 V,
+and the clamp benches drove them through 1k, 10k or no resistance. The pins
+come from logic on the same supply, so ``benches/trim_pins.sp`` now drives
+them at ``vdd`` or ground through 10k in every deck. The bench reference
+still holds ``vref`` through the dip, and ``benches/fixture.sp`` says why.
+
+Copy into pb
+------------
+
+The mirror bench held ``pb`` at ``vdd``, so the pb copy was never checked.
+Checked now, the pb diode carries 8.9 to 10.3% more than the array current at
+tt, 6.4 to 7.6% at ss_cold and 11.7 to 13.3% at ff_hot, against the 1% row
+(``signoff sim signoff/badgiro_core.toml mirror_ratio``, extracted mirror).
+The nb diode copies within 0.64%. The cause is the drain voltage of the copy
+MNC: it sits at ``pb``, about 1.1 V at tt, against the 0.24 to 0.29 V of the nb
+diode MNB that it mirrors, and with ``pb`` held at 1.8 V it copied 17% high.
+Not fixed: the mirror is drawn, and a cascode or a matched drain voltage for
+MNC changes its layout.
