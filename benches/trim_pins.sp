@@ -4,12 +4,12 @@
 * through ramps, steps and dips. They are gates and draw no DC current, so the
 * 10k source only sets how fast they follow. It is weaker than a CMOS logic
 * output, which keeps coupling onto the pins on the pessimistic side.
-bt0 t0s 0 v = {code-2*floor(code/2)}*v(vdd)
-bt1 t1s 0 v = {floor(code/2)-2*floor(code/4)}*v(vdd)
-bt2 t2s 0 v = {floor(code/4)-2*floor(code/8)}*v(vdd)
-bt3 t3s 0 v = {floor(code/8)-2*floor(code/16)}*v(vdd)
-bt4 t4s 0 v = {floor(code/16)-2*floor(code/32)}*v(vdd)
-bt5 t5s 0 v = {floor(code/32)}*v(vdd)
+bt0 t0s 0 v = v(vdd)*({code-2*floor(code/2)})
+bt1 t1s 0 v = v(vdd)*({floor(code/2)-2*floor(code/4)})
+bt2 t2s 0 v = v(vdd)*({floor(code/4)-2*floor(code/8)})
+bt3 t3s 0 v = v(vdd)*({floor(code/8)-2*floor(code/16)})
+bt4 t4s 0 v = v(vdd)*({floor(code/16)-2*floor(code/32)})
+bt5 t5s 0 v = v(vdd)*({floor(code/32)})
 rt0 t0s t0 10k
 rt1 t1s t1 10k
 rt2 t2s t2 10k
