@@ -29,9 +29,10 @@ iprobe vss probe dc 0 ac 0
 * RING AND BUFFER
 * They load nb and pb as in the top level, held still by their kick pins as
 * at start-up, which leaves their starve and limiter devices as plain gate
-* loads. The ring has no DC state of its own: at the balanced state that op
-* finds, every stage's gain multiplies those gates' capacitance, and the
-* unity-gain frequency at code 0 fell from 77 Hz to 2.5 Hz (tt, schematic).
+* loads. The ring has no DC state of its own, and at the balanced state that
+* op finds every stage's gain multiplies those gates' capacitance. Run that
+* way, the unity-gain frequency at code 0 fell from 77 Hz to 2.5 Hz (signoff
+* sim at tt, extracted core).
 rhold   vdd kick_held 10k
 rholdb  kick_held_b vss 10k
 xosc    vdd vss nb pb kick_held kick_held_b tap out badgiro_oscillator

@@ -355,10 +355,11 @@ copies), and its ring and buffer as ``badgiro_oscillator``, and every bench
 places those. The top level was flattened from the schematic netlists before
 and after the split, with the new level of instance names left out, and
 ``tclsh scripts/netlist_diff.tcl`` found the same 639 devices in both. The
-oscillator bench at tt (extracted core) moved from 11.192 to 11.184 Hz with
-it, and its output fall time, a datasheet figure, from 0.057 to 0.184 us. A
-run with the former trim sources gave 11.204 Hz and 0.241 us, so the fall
-time follows the simulator's time points rather than the circuit.
+oscillator bench at tt (extracted core) moved from 11.192 to 11.176 Hz with
+it, and its output fall time, a datasheet figure, from 0.057 to 0.276 us. A
+run of the split netlist with the former trim sources gave 0.241 us. The
+pins are static in all three, so the fall time follows the simulator's time
+points rather than the circuit.
 
 With the real ring and buffer on the bias lines, the loop bench's operating
 point put every stage at its balanced point, where the stage gain multiplies
@@ -368,7 +369,7 @@ the gate capacitance of the starve devices. The unity-gain frequency at code
 has no DC state of its own, so the loop, step and noise benches hold the ring
 and buffer still through their kick pins, as at start-up, and their devices
 then load the lines with their gate capacitance as between edges. The worst
-phase margin went from 56.9, 57.3 and 52.1 degrees to 58.8, 58.9 and 53.8
+phase margin went from 56.9, 57.3 and 52.1 degrees to 58.1, 58.4 and 53.4
 degrees at tt, ss_cold and ff_hot (same command at each corner).
 
 Leakage bench without the kick devices
@@ -417,6 +418,14 @@ and the clamp benches drove them through 1k, 10k or no resistance. The pins
 come from logic on the same supply, so ``benches/trim_pins.sp`` now drives
 them at ``vdd`` or ground through 10k in every deck. The bench reference
 still holds ``vref`` through the dip, and ``benches/fixture.sp`` says why.
+
+The first version of that include wrote each level as ``{expression}*v(vdd)``
+in a B source. ngspice pasted the expression in without brackets, so code 32
+put -25.6 V on trim0 and code 63 ran as code 32: the clamped array bench read
+89.35 pA at code 63. With the brackets it reads 44.85, 89.19 and 132.15 pA at
+codes 0, 32 and 63 (``benches/array_clamped.sp`` at tt under the sign-off
+header, extracted array), and every bench at a code other than 0 was run
+again.
 
 Copy into pb
 ------------
