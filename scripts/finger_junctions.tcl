@@ -92,13 +92,23 @@ dict for {node total} $lumped {
 }
 
 # REWRITE
+# A dummy has all four terminals on vg, so it conducts nothing and its
+# capacitances join vg to itself. ngspice still puts a current of about a
+# femtoampere into vg for each of them, and its value changes with the time
+# step (design notes, "Frequency against the time step"), so the dummies are
+# left out. LVS drops them as well.
 set output {}
 set totals {}
 set fingers 0
+set dummies 0
 set well_removed 0
 foreach line $lines {
     if {[lindex $line 5] eq $unit_model} {
         lassign $line name drain gate source bulk
+        if {[llength [lsort -unique [list $drain $gate $source $bulk]]] == 1} {
+            incr dummies
+            continue
+        }
         set width [value $line w]
         set half_area [expr {$width * $gap / 2}]
         set half_perimeter [expr {$width + $gap}]
@@ -137,8 +147,8 @@ lset output 0 "[lindex $output 0], one junction a finger from scripts/finger_jun
 # CHECK
 # Area and perimeter must add up to Magic's own node totals, except on the
 # body net, whose dummy strips end in diffusions that no unit shares.
-if {$fingers == 0 || $well_removed == 0} {
-    puts stderr "$source: no $unit_model fingers or no vg to vss capacitor"
+if {$fingers == 0 || $dummies == 0 || $well_removed == 0} {
+    puts stderr "$source: no $unit_model fingers, no dummies or no vg to vss capacitor"
     exit 1
 }
 dict for {node total} $totals {
@@ -152,4 +162,4 @@ dict for {node total} $totals {
 }
 
 spit $target "[join $output \n]\n"
-puts "$target: $fingers fingers, [format %.1f [expr {$well_removed * 1e15}]] fF of well moved to the diode"
+puts "$target: $fingers fingers, $dummies dummies left out, [format %.1f [expr {$well_removed * 1e15}]] fF of well moved to the diode"
