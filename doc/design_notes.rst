@@ -83,7 +83,8 @@ Supply step coupling
 
 A 40 um2 detector PMOS gate on ``vg`` coupled supply steps onto the clamp node
 (124 mV and 9.7 ms of recovery at ff). Shrinking it to 13 um2 gave 90 mV and
-5.6 ms, and the step bench measures 6.3 ms at worst in the last run.
+5.6 ms. The step bench now gives 6.4 ms at worst (ff_hot, ``signoff sim
+signoff/badgiro.toml step``, extracted core).
 
 Output buffer edges
 -------------------

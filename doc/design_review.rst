@@ -167,7 +167,10 @@ ended SIGNOFF PASS.
        Magic's capacitance.
      - ``tests/junctions.tcl`` (sidewall per ``sd`` node against 0.56 um a
        finger); array_current row; trim_tempco row
-     - 20 of 20 junction cases pass; extracted current per unit within
+     - the five cases of ``tests/junctions.tcl`` pass (the simulated array
+       holds the drawn sidewall on every ``sd`` net, Magic's own netlist is
+       refused, and a missing, garbled or foreign netlist fails); extracted
+       current per unit within
        0.031% (tt), 0.014% (ss_cold) and 1.84% (ff_hot) of the schematic's;
        trim_tempco met, 15.4% worst (ff_hot)
    * - DR-15

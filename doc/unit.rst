@@ -382,7 +382,7 @@ Limits of these figures
 - The schematic gives every finger a shared diffusion on both sides. The drawn
   array adds 30 outer diffusions at the segment ends and 0.29 um rather than
   0.28 um between gates. With ``signoff sim signoff/badgiro_core.toml
-  array_current``, the extracted array draws 1.84%, 1.37% and 1.73% more
+  array_current``, the extracted array draws 1.84%, 1.36% and 1.73% more
   per unit than the schematic unit at codes 0, 32 and 63 at ff_hot (70 C),
   and 0.03% more at tt (27 C). ``make unit`` also runs the extracted array
   at code 63 and 70 C, and its junction share (the kit's ibd and ibs against
