@@ -11,8 +11,9 @@ proc raw::read {path} {
     set text [slurp $path]
     set start [string first "\nVariables:\n" $text]
     set middle [string first "\nValues:\n" $text]
-    if {![regexp -line {^No\. Variables: (\d+)$} $text - count]
-        || ![regexp -line {^No\. Points: (\d+)$} $text - points]
+    # ngspice -r pads the point count with blanks, to fill it in at the end.
+    if {![regexp -line {^No\. Variables: (\d+)\s*$} $text - count]
+        || ![regexp -line {^No\. Points: (\d+)\s*$} $text - points]
         || $start < 0 || $middle < $start} {
         error "$path is not an ASCII raw file"
     }

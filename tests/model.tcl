@@ -148,13 +148,9 @@ proc run_case {name} {
     return $folder
 }
 
-# Returns time, v(vdd) and v(out) of a finished case as three lists. ngspice
-# pads the point count of a raw file written during the run with blanks.
+# Returns time, v(vdd) and v(out) of a finished case as three lists.
 proc case_waves {folder} {
-    set text [model::slurp [file join $folder run.raw]]
-    regsub -all -line {[ ]+$} $text {} text
-    model::spit [file join $folder trimmed.raw] $text
-    lassign [raw::read [file join $folder trimmed.raw]] names rows
+    lassign [raw::read [file join $folder run.raw]] names rows
     set columns {}
     foreach name {time v(vdd) v(out)} {
         set column [lsearch -exact $names $name]
