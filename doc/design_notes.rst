@@ -512,3 +512,47 @@ MNC: it sits at ``pb``, about 1.1 V at tt, against the 0.24 to 0.29 V of the nb
 diode MNB that it mirrors, and with ``pb`` held at 1.8 V it copied 17% high.
 Not fixed: the mirror is drawn, and a cascode or a matched drain voltage for
 MNC changes its layout.
+
+Frequency against the time step
+-------------------------------
+
+At code 32 and ff_hot the oscillator bench gave 8.210, 8.095 and 8.285 Hz
+with maximum steps of 200, 20 and 5 us, and 8.160 and 8.131 Hz at 50 and
+10 us (copies of the deck that signoff wrote, edited by hand and run
+outside CI, as were the runs below). Each run was steady from its third period on (eight periods within
+0.03%), so the one period that the bench reads was not the cause. Neither
+was the Newton or truncation tolerance: ``reltol=1e-4`` at 20 us gave
+8.094 Hz, and ``vntol=1e-7`` at 20 and 200 us moved nothing. Replacing the
+array with a current sink that follows ``vg`` left 8.310, 8.305 and
+8.307 Hz at 200, 50 and 20 us, so the spread came from the array.
+
+With ``vg`` held at 1.45 V by a source at ff_hot, the array returned
+74.75 pA through ``vss`` and its well diode 1.11 pA, in every run, but the
+current taken from ``vg`` was 74.31, 75.60, 74.76, 74.96 and 74.99 pA at
+maximum steps of 1000, 200, 100, 50 and 20 us, and 74.10 pA at the
+operating point. Tighter ``reltol``, ``vntol``, ``abstol`` and ``chgtol``, no
+device bypass and the other matrix solver did not move the 200 us figure.
+The cause is the array's 238 dummy fingers, which have gate, drain, source
+and body on ``vg``. The dummies alone, on a source, drew 0.38 pA at the
+operating point and 0.44 and 0.26 pA at 200 and 20 us, where they should
+draw nothing, and one dummy alone drew a few attoamperes. Without them the
+array took 76.29, 76.24 and 76.28 pA from ``vg`` at 200, 20 and 1000 us.
+A dummy conducts nothing and its capacitances join ``vg`` to itself, so
+``scripts/finger_junctions.tcl`` now leaves the dummies out of the netlist
+that the benches simulate (LVS drops them anyway).
+
+The oscillator bench keeps its 200 us maximum step, Gear and ``trtol=0.2``.
+Against the same deck at 5 us, each reading the third period (rise 2 to 3;
+rise 3 to 4 at ff_hot), it now agrees within 0.28% at tt (11.190 against
+11.221 Hz), 0.24% at ss_cold (18.116 against 18.159 Hz) and 0.01% at ff_hot
+(8.2165 against 8.2176 Hz), extracted array and mirror with the other
+blocks from their schematics. Between those steps the figure at ff_hot
+still moves: 8.173, 8.174 and 8.187 Hz at 50, 20 and 10 us, 0.55% at most
+from the 5 us run. The sink runs put that remainder in the array as well.
+
+Two more simulator errors at ``vg`` stay and do not move with the step. The
+current that the array takes from ``vg`` is 0.8% above what it returns
+through ``vss`` and its well at ff_hot, also without the dummies, and
+``gmin=1e-15`` across the fingers' junctions adds 0.9 pA (1.2%) at ff_hot
+(0.12% with ``gmin=1e-16``). The trim search steps on the transistors, so
+both are trimmed out at 27 C.
