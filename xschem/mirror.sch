@@ -11,7 +11,11 @@ so at 1.62 V gate stays 4 Ut below vdd and above the OTA tail.
 The stack screens the copy from its drain at nb,
 so the copy stays within 1% of the array current.} 1220 -360 0 0 0.25 0.25 {}
 T {MNB, MNC, MPB: W=4 L=12 like every starve device
-of the ring (ratio 1), 89 pA at code 32 (tt)} 1220 280 0 0 0.25 0.25 {}
+of the ring (ratio 1), 89 pA at code 32 (tt)} 1220 340 0 0 0.25 0.25 {}
+T {MNBC, MNCC: W=4 L=12 like MNB. They carry the same
+current from the same source voltage, so MNCC holds
+MNC's drain within 4 mV of nb. With its drain at pb
+MNC copied 6 to 13% high.} 1220 160 0 0 0.25 0.25 {}
 N 60 -440 380 -440 {}
 N 380 -440 620 -440 {}
 N 620 -440 920 -440 {}
@@ -67,25 +71,36 @@ N 60 180 500 180 {}
 N 500 180 500 80 {}
 N 380 110 380 260 {}
 N 380 260 60 260 {}
-N 620 110 620 220 {}
-N 620 220 620 290 {}
-N 580 320 560 320 {}
-N 560 320 560 220 {}
-N 560 220 620 220 {}
-N 620 220 860 220 {}
-N 860 220 860 320 {}
-N 860 320 880 320 {}
-N 620 350 620 440 {}
-N 920 350 920 440 {}
+N 620 110 620 160 {}
+N 620 160 620 210 {}
+N 580 240 560 240 {}
+N 560 240 560 160 {}
+N 560 160 620 160 {}
+N 620 160 860 160 {}
+N 860 160 860 240 {}
+N 860 240 880 240 {}
+N 620 270 620 300 {}
+N 620 300 620 330 {}
+N 580 360 560 360 {}
+N 560 360 560 340 {}
+N 560 340 560 300 {}
+N 560 300 620 300 {}
+N 620 300 860 300 {}
+N 860 300 860 360 {}
+N 860 360 880 360 {}
+N 60 340 560 340 {}
+N 620 390 620 440 {}
+N 920 390 920 440 {}
+N 920 270 920 300 {}
+N 920 300 920 330 {}
 N 920 -440 920 -350 {}
 N 920 -290 920 -260 {}
 N 920 -260 920 0 {}
-N 920 0 920 290 {}
+N 920 0 920 210 {}
 N 880 -320 860 -320 {}
 N 860 -320 860 -260 {}
 N 860 -260 920 -260 {}
 N 920 0 1140 0 {}
-N 860 220 1140 220 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -320 0 1 {name=MP_1
 L=20
 W=0.42
@@ -254,7 +269,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=MNB
+C {sky130_fd_pr/nfet_01v8.sym} 600 360 0 0 {name=MNB
 L=12
 W=4
 nf=1
@@ -268,7 +283,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 900 320 0 0 {name=MNC
+C {sky130_fd_pr/nfet_01v8.sym} 900 360 0 0 {name=MNC
+L=12
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 600 240 0 0 {name=MNBC
+L=12
+W=4
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 900 240 0 0 {name=MNCC
 L=12
 W=4
 nf=1
@@ -312,11 +355,11 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 620 80 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} 60 180 0 1 {name=p3 lab=gate}
 C {devices/iopin.sym} 60 260 0 1 {name=p4 lab=vg}
-C {devices/lab_pin.sym} 620 320 0 1 {name=l13 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 920 320 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 360 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 360 0 1 {name=l14 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 -320 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/iopin.sym} 1140 0 0 0 {name=p5 lab=pb}
-C {devices/iopin.sym} 1140 220 0 0 {name=p6 lab=nb}
+C {devices/iopin.sym} 60 340 0 1 {name=p6 lab=nb}
 C {devices/lab_pin.sym} 380 -280 0 0 {name=l16 sig_type=std_logic lab=pass1}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l17 sig_type=std_logic lab=copy1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l18 sig_type=std_logic lab=pass2}
@@ -327,3 +370,7 @@ C {devices/lab_pin.sym} 380 -40 0 0 {name=l22 sig_type=std_logic lab=pass4}
 C {devices/lab_pin.sym} 620 -40 0 1 {name=l23 sig_type=std_logic lab=copy4}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l24 sig_type=std_logic lab=pass5}
 C {devices/lab_pin.sym} 620 40 0 1 {name=l25 sig_type=std_logic lab=copy5}
+C {devices/lab_pin.sym} 620 240 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 240 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 160 0 1 {name=l28 sig_type=std_logic lab=cascode}
+C {devices/lab_pin.sym} 920 300 0 1 {name=l29 sig_type=std_logic lab=nc_drain}
