@@ -79,7 +79,7 @@ set row {
     MP_4    pass4 pass3
     MP_5    pass4 pass5
     MC_5    copy4 copy5
-    MC_6    nb    copy5
+    MC_6    cascode copy5
     MP_6    vg    pass5
     DUMMY_2 vdd   vdd
 }
@@ -105,7 +105,7 @@ set tracks {
     copy1  1 11.0   copy3  1 11.0   copy5  1 11.0
     pass1  1 12.0   pass3  1 12.0   pass5  1 12.0
     pass2 -1 11.0   pass4 -1 11.0   vg    -1 11.0
-    copy2 -1 12.0   copy4 -1 12.0   nb    -1 12.0
+    copy2 -1 12.0   copy4 -1 12.0   cascode -1 12.0
 }
 foreach {net side x} $tracks {
     set ys [lsort -real $rows($net,$side)]
@@ -153,13 +153,17 @@ wire -7.3 $mpb_y -7.3 $well_top
 mcon_at -7.45 [expr {$well_top - 0.085}] -7.15 [expr {$well_top + 0.085}]
 paint_area m1 5.7 [expr {$mpb_y + 1.6}] 6.26 [expr {$mpb_y + 2.39}]
 
-# NB MIRROR
+# NB MIRROR AND CASCODES
 # MNB and MNC share their sources in the middle, over a p-tap ring of vss.
+# The cascodes MNBC and MNCC sit in a second row above them.
 set ring_low [expr {$well_top + 1.6}]
 set mn_y [expr {$ring_low + 3.0}]
-set ring_high [expr {$mn_y + 3.1}]
+set cas_y [expr {$mn_y + 6.0}]
+set ring_high [expr {$cas_y + 3.1}]
 place $nmos MNB -6.5 $mn_y
 place $nmos MNC 6.5 $mn_y
+place $nmos MNBC -6.5 $cas_y
+place $nmos MNCC 6.5 $cas_y
 tap_ring p -13.4 $ring_low 13.4 $ring_high
 
 paint_area m1 -0.47 [expr {$mn_y - 2.0}] 0.47 [expr {$mn_y + 2.0}]
@@ -170,14 +174,39 @@ mcon_at -0.15 [expr {$ring_low - 0.085}] 0.15 [expr {$ring_low + 0.085}]
 paint_area m1 -12.76 [expr {$mn_y - 2.39}] -11.85 [expr {$mn_y + 2.39}]
 paint_area m1 -0.6 [expr {$mn_y + 2.16}] 0.6 [expr {$mn_y + 2.39}]
 
-# nb from the row's outer track up to the MNB gate strap
-set nb_y [lindex $rows(nb,-1) 0]
-wire -12.0 $nb_y -12.0 [expr {$mn_y - 2.2}]
+# MNBC diode in the middle, then its gate across to MNCC
+paint_area m1 -0.6 [expr {$cas_y - 2.39}] -0.24 [expr {$cas_y + 2.39}]
+paint_area m1 -0.6 [expr {$cas_y + 2.16}] 0.6 [expr {$cas_y + 2.39}]
 
-# pb from the MNC drain down the right edge to the MPB drain
-paint_area m1 12.53 [expr {$mn_y - 2.0}] 13.15 $mn_y
-wire 13.0 [expr {$mn_y - 1.0}] 13.0 $mpb_y
-wire 6.03 $mpb_y 13.0 $mpb_y
+# The gate straps end 0.05 um short of the contacts, so each outer column
+# widens the contact outwards along its full height and runs 0.37 um clear
+# of the straps.
+# nb from the MNB diode up the left edge to the MNBC source
+paint_area m1 -13.15 [expr {$mn_y - 2.39}] -12.53 [expr {$mn_y + 2.39}]
+paint_area m1 -13.15 [expr {$cas_y - 2.0}] -12.53 [expr {$cas_y + 2.0}]
+wire -13.0 $mn_y -13.0 $cas_y
+
+# MNC drain up the right edge to the MNCC source
+foreach yc [list $mn_y $cas_y] {
+    paint_area m1 12.53 [expr {$yc - 2.0}] 13.15 [expr {$yc + 2.0}]
+}
+wire 13.0 $mn_y 13.0 $cas_y
+
+# cascode from the row's outer track, over MNB on metal2, to the MNBC gate strap
+set cascode_y [lindex $rows(cascode,-1) 0]
+set hop_y [expr {$ring_low - 0.6}]
+set strap_y [expr {$cas_y - 2.275}]
+wire -12.0 $cascode_y -12.0 $hop_y
+via1_at -12.0 $hop_y
+via1_at -12.0 $strap_y
+paint_area m2 -12.15 $hop_y -11.85 $strap_y
+
+# pb from the MNCC drain down the middle on metal2 to the MPB gate strap
+set pb_x 0.355
+set mpb_strap_y [expr {$mpb_y + 2.275}]
+via1_at $pb_x $cas_y
+via1_at $pb_x $mpb_strap_y
+paint_area m2 [expr {$pb_x - 0.15}] $mpb_strap_y [expr {$pb_x + 0.15}] $cas_y
 
 # PORTS
 set vdd_y [lindex $rows(vdd,-1) end-1]
@@ -186,8 +215,9 @@ pin vdd   m1 -13.1 [expr {$vdd_y - 0.15}] -12.9 [expr {$vdd_y + 0.15}] 1
 pin vss   m1 -0.15 [expr {$ring_low + 0.3}] 0.15 [expr {$ring_low + 0.6}] 2
 pin gate  m2 -0.15 [expr {$gate_high - 0.15}] 0.15 [expr {$gate_high + 0.15}] 3
 pin vg    m1 -10.9 [expr {$vg_y - 0.15}] -10.6 [expr {$vg_y + 0.15}] 4
-pin nb    m1 -12.15 [expr {$mpb_y - 0.15}] -11.85 [expr {$mpb_y + 0.15}] 5
-pin pb    m1 9.0 [expr {$mpb_y - 0.15}] 9.3 [expr {$mpb_y + 0.15}] 6
+set nb_y [expr {($mn_y + $cas_y) / 2.0}]
+pin nb    m1 -13.15 [expr {$nb_y - 0.15}] -12.85 [expr {$nb_y + 0.15}] 5
+pin pb    m1 5.85 [expr {$mpb_y + 1.85}] 6.15 [expr {$mpb_y + 2.15}] 6
 
 # OUTPUT
 select top cell
