@@ -8,7 +8,7 @@ T {MIRROR} 100 -560 0 0 0.6 0.6 {}
 T {MP (pass), MC (copy): six W=0.42 L=20 in series, 50 um2 each,
 for 36 to 177 pA. W/L of 1/286 puts Vsg at 0.13 to 0.57 V,
 so at 1.62 V gate stays 4 Ut below vdd and above the OTA tail.
-The stack screens the copy from its drain at nb,
+The stack screens the copy from its drain at MNBC,
 so the copy stays within 1% of the array current.} 1220 -360 0 0 0.25 0.25 {}
 T {MNB, MNC, MPB: W=4 L=12 like every starve device
 of the ring (ratio 1), 89 pA at code 32 (tt)} 1220 340 0 0 0.25 0.25 {}
