@@ -503,11 +503,96 @@ Copy into pb
 ------------
 
 The mirror bench held ``pb`` at ``vdd``, so the pb copy was never checked.
-Checked now, the pb diode carries 8.9 to 10.3% more than the array current at
+Checked, the pb diode carried 8.9 to 10.3% more than the array current at
 tt, 6.4 to 7.6% at ss_cold and 11.7 to 13.3% at ff_hot, against the 1% row
 (``signoff sim signoff/badgiro_core.toml mirror_ratio``, extracted mirror).
-The nb diode copies within 0.64%. The cause is the drain voltage of the copy
-MNC: it sits at ``pb``, about 1.1 V at tt, against the 0.24 to 0.29 V of the nb
-diode MNB that it mirrors, and with ``pb`` held at 1.8 V it copied 17% high.
-Not fixed: the mirror is drawn, and a cascode or a matched drain voltage for
-MNC changes its layout.
+The nb diode copied within 0.64%. The cause was the drain voltage of the
+copy MNC. It sat at ``pb``, 0.8 to 1.4 V, against the 0.15 to 0.35 V of the
+nb diode MNB that it mirrors, and with ``pb`` held at 1.8 V it copied 17%
+high.
+
+MNC now has a cascode, MNCC, whose gate is the drain of a second diode, MNBC,
+stacked on MNB. Both are W=4 L=12 like MNB. They carry the same current with
+their sources near ``nb``, so MNCC holds MNC's drain 0.2 to 3.8 mV above
+``nb``. The copy stack's drain moves up from ``nb`` to the MNBC diode, 0.34
+to 0.78 V over the bench's currents and corners, which still leaves 0.84 V
+across the stack at ss_cold (the schematic netlist in the bench's deck at
+tt, ss_cold and ff_hot). ``pb`` is still the voltage of the plain MPB diode,
+and no port was added. The cascodes are drawn in a second row above MNB and MNC, inside
+the same p-tap ring, and the mirror's area grew from 1180.7 to 1344 um2
+(``signoff run signoff/badgiro_core.toml --only drc,lvs``).
+
+The mirror bench on the extracted mirror, with
+``signoff sim signoff/badgiro_core.toml mirror_ratio --corner C --samples 0 -j 1``
+(ff_hot_low with ``benches/crossings_core.toml``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nb copy
+     - pb copy before
+     - pb copy after
+     - error_pct after
+   * - tt
+     - 1.0014 to 1.0015
+     - 1.0886 to 1.1026
+     - 1.0016 to 1.0018
+     - 0.182
+   * - ss_cold
+     - 1.0049 to 1.0064
+     - 1.0636 to 1.0756
+     - 1.0050 to 1.0064
+     - 0.637
+   * - ff_hot
+     - 1.0016 to 1.0020
+     - 1.1166 to 1.1335
+     - 1.0021 to 1.0029
+     - 0.290
+   * - ff_hot_low
+     - 1.0076 to 1.0096
+     - not run
+     - 1.0082 to 1.0099
+     - 0.990
+
+The nb copy is unchanged at the three corners, and the pb copy now follows
+it. What is left is the copy stack's own error, largest at low supply, where
+the ff_hot_low crossing reads 0.990% against the 1.003% of the nb copy
+before.
+
+The pb current fell by the former copy error, so the ring slows. The
+oscillator bench at code 32 (``signoff sim signoff/badgiro.toml osc --corner
+C --samples 0 -j 1``, extracted array and mirror, schematic of the other
+blocks) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - freq_hz
+     - duty_pct
+     - power_nw
+   * - tt, before
+     - 11.176
+     - 50.735
+     - 1.1221
+   * - tt, after
+     - 10.690
+     - 50.373
+     - 1.0978
+   * - ff_hot, before
+     - 8.2123
+     - 50.675
+     - 1.2218
+   * - ff_hot, after
+     - 7.6648
+     - 50.214
+     - 1.1547
+
+The shifts (-4.3% and -6.7%) are two to three times the 2.3% that the
+maximum step alone moved this figure, and they go the way the lower pb
+current predicts. The clamp's phase margin went from 53.4 to 54.1 degrees at
+ff_hot and from 58.4 to 58.7 degrees at ss_cold (``loop``), and start-up
+from 124.4 to 135.4 ms at ff_hot and from 13.9 to 16.4 ms at ss_cold
+(``startup``), same command and netlists. The trim, model, sweep and
+datasheet runs were made with the former mirror and were not run again.
