@@ -147,7 +147,8 @@ proc model::deck {header cells osdi parameters temp points} {
 .option method=gear trtol=0.2
 
 * SUPPLY, REFERENCE AND TRIM PINS
-* As in benches/fixture.sp, with their levels set by alter before each run.
+* As in benches/fixture.sp and benches/trim_pins.sp, with their levels set by
+* alter before each run, each ramping with the supply.
 vsup  sup  0 pwl(0 0 1m 1.8)
 rsup  sup  vdd 10
 vload supl 0 pwl(0 0 1m 1.8)
@@ -160,12 +161,12 @@ vt2 t2s 0 pwl(0 0 1m 0)
 vt3 t3s 0 pwl(0 0 1m 0)
 vt4 t4s 0 pwl(0 0 1m 0)
 vt5 t5s 0 pwl(0 0 1m 0)
-rt0 t0s t0 1k
-rt1 t1s t1 1k
-rt2 t2s t2 1k
-rt3 t3s t3 1k
-rt4 t4s t4 1k
-rt5 t5s t5 1k
+rt0 t0s t0 10k
+rt1 t1s t1 10k
+rt2 t2s t2 10k
+rt3 t3s t3 10k
+rt4 t4s t4 10k
+rt5 t5s t5 10k
 
 * MODEL AND ITS HD LOAD
 @MODEL@
