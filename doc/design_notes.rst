@@ -342,3 +342,113 @@ a test with two refused runs passed or failed with the timing of the two
 ngspice processes (``tests/runner.tcl`` failed once, with the two
 messages swapped, in the runs of ``make tcltest`` made while working). The runner now raises them in the order of the runs, and
 five runs of the test in a row passed.
+
+Output edge before the ring at power-up
+---------------------------------------
+
+At ff_hot with a 100 ms supply ramp, ``out`` rose at 53.45 ms (vdd 1.06 V),
+10.6 ms before the ring's first tap edge at 64.1 ms. While ``kick`` held the
+tap low, the buffer's first node ``a`` stayed near ground: ``pb`` was only
+about 0.2 V below vdd, so MIP1 and MIP2 carried less than the leakage of MINW
+and MKNW at 70 C. When ``kick_b`` rose, MHC let go of ``c``, and with ``a``
+low the chain took the state of a high tap: ``b`` rose, ``c`` fell and ``out``
+went high with the tap still at 0 V. A pfet_01v8 W=0.5 L=3 (MHA), like MHC,
+now holds ``a`` high while ``kick_b`` is low, which is the state that matches
+the tap held low, so the keeper and the limited stages start from it and the
+first output edge follows the first tap edge. After the release ``a`` dips to
+0.89 V at a 1.05 V supply before ``pb`` takes over.
+
+The power-up bench (``benches/powerup.sp``) runs 10 us, 1 ms and 100 ms
+supply ramps at code 32, each up to just after the first tap edge and the
+output edge that follows it, and counts the crossings of half of ``v(vdd)``
+by ``out`` before the tap's first upward crossing of the same level. The
+count starts at 50 mV of supply, below the lowest supply at which the hd
+input has a voltage gain of one (0.06 V at ff_hot, 0.08 V at tt, 0.2 V at
+ss_cold, from ``benches/hd_input.sp``), and an ``out`` already above half of
+``v(vdd)`` there counts as an edge. A run whose tap never crosses prints 999.
+The bench sets ``chgtol=1e-15``: the buffer's nodes and ``out`` hold a few
+femtocoulombs, under the default of 10 fC, so a step could cross a whole
+pulse (see the next entry). It read one early edge at ff_hot before MHA and
+none at tt, ss_cold and ff_hot after it, nor at codes 0 and 63 at ff_hot.
+The first tap edges came at 2.31, 3.14 and 106.3 ms at tt, 8.26, 9.12 and
+106.1 ms at ss_cold, and 1.01, 1.82 and 64.0 ms at ff_hot, for the 10 us,
+1 ms and 100 ms ramps. The bench also prints how high ``out`` came, as a
+share of ``v(vdd)``, from 0.25 V of supply to the first tap edge: 7.7% at tt
+with the 100 ms ramp.
+
+The same bench caught two later versions of the buffer. Below about 0.4 V
+of a slow ramp nothing drives ``c`` high: MHC is in weak inversion and the
+limited stages carry nothing, so ``c`` lags the supply and ``out`` follows it
+part of the way through MFP. With gate capacitors on ``mu`` to vss (see the
+next entry) ``mu`` stayed low during the ramp and pulled ``c`` down through
+MMPW, and ``out`` reached 34% of ``v(vdd)`` at ff_hot; with MFP and MFN at
+L=0.5 as well it crossed half of ``v(vdd)`` at 0.34 V and fell again at 0.38 V
+at tt and ff_hot, two early edges. MIM capacitors tied to the rail each node
+rests at let the ramp carry ``mu`` up with vdd, and the bench reads no edge.
+
+Output edge over mismatch
+-------------------------
+
+Thirty fixed-seed mismatch samples of the osc bench read a 10 to 90% output
+edge of up to 1.66 us at ss_cold and 0.70 us at ff_hot, against 0.02 to
+0.06 us at nominal, and one ss_cold sample (seed 2) a swing of 102.4%. The
+two corners had different causes.
+
+At ff_hot the slow edge was the circuit's, and showed at nominal too: the
+fall took 0.196 us (0.187 us with ``chgtol=1e-15``). ``b`` fell only to
+0.38 V when it shared its charge with ``sd``, and MSN, at 2.9 nA, discharges
+``b`` and ``sd`` (about 20 fF) at about 0.15 V/us. MMNW therefore stayed on
+against MMP, drained ``mu`` from 1.98 to 1.13 V, and ``c`` stopped at 0.77 V,
+the output inverter's threshold at ff_hot, then crawled through it on the
+limited current. An nfet across MSN gated by ``c`` pulled ``b`` down, but
+``mu`` had already been drained and ``c`` still landed at 0.77 V (80 ns falls
+in a block bench of the buffer); a pfet across MSP as well made both edges
+slower (0.38 and 0.76 us). Two MIM capacitors of 5 by 5 um (about 50 fF),
+CU from ``mu`` to vdd and CD from ``md`` to vss, now hold enough charge that
+``c`` lands past the output inverter's threshold when MMPW or MMNW turns on:
+in the block bench ``c`` stands at 1.51 V 1 us after the fall at ff_hot, and
+the fall takes 6.7 ns. They are MIM rather than gate capacitors so that each
+can be tied to the rail its node rests at (previous entry).
+
+At ss_cold the slow edges were the integrator's. In sample 2 ``out`` went
+from 0 to 1.62 V between two time points 2.0 us apart, and ``trig`` and
+``targ`` interpolated across that step. Rerun with a breakpoint every 40 ns
+over the edge, the same sample rose in 13 ns; with ``chgtol=1e-15`` it rose
+in 12.9 ns. The buffer's nodes hold a few femtocoulombs, under ngspice's
+default ``chgtol`` of 10 fC, so its step control accepts a step that crosses
+the whole snap. With the capacitors the snap is faster still, and the osc
+bench reads the step in more samples: at ss_cold 12 of 30 read 1.46 to
+1.75 us, and at tt 12 of 30 read 0.19 to 0.29 us. With ``chgtol=1e-15`` in
+the osc deck the same 30 samples at tt read 0.011 to 0.015 us, every fall
+between 0.6 and 1.5 ns, at about half as long again per run. The osc deck
+is not this change's, so the ``output_edge_mismatch`` row is pending until
+it resolves the edge (``signoff/pending``).
+
+The overshoot is real. With the capacitors and MFP and MFN at L=1, resolved
+runs put ``out`` up to 100 mV above the rail at ss_cold when it falls (a
+swing of 106.2% over 30 samples with ``chgtol=1e-15``), because ``c`` jumps
+within about a nanosecond and couples onto ``out`` through the gate of MFP,
+which is on, before MFN discharges it. MFP and MFN at L=0.5 halve that gate
+charge: in the block bench the kick at ss_cold fell from 97 to 40 mV and at
+tt from 26 to 9 mV, and the edges got faster. Their own crowbar is brief now
+that ``c`` crosses in nanoseconds.
+
+The edge limit comes from the hd input's crossing charge
+(``benches/hd_input.sp``). Its supply current integrated over its input
+voltage is 1.31e-5 A V at ff_hot, 8.9e-7 at tt and 4.1e-8 at ss_cold. A
+linear edge whose 10 to 90% time is t moves the input 0.8 vdd in t, so it
+draws t times 8.25 pC/us at ff_hot (1.11 at tt, 0.05 at ss_cold). The IP
+draws about 63 pC a period (1.13 nW at 1.8 V and 10 Hz). Giving the hd input
+5% of that, 3.1 pC a period in two edges, allows 0.19 us at ff_hot and
+1.4 us at tt, so the ``output_edge`` rows hold every corner and each of the
+30 mismatch samples at tt to 0.18 us, and the ``edge_budget`` row checks
+that the hd input's crossing charge still allows that limit.
+
+After the change, at code 32 on the osc bench as it stands, the edge (the
+slower of rise and fall) is 0.025 us at tt, 0.098 us at ss_cold (a fall
+read across a step; 0.031 us with ``chgtol=1e-15``) and 0.023 us at ff_hot,
+against 0.057, 0.012 and 0.194 us before, and power at tt is 1.125 nW
+against 1.127 nW. Over the 30 mismatch samples, the edge is 0.020 to
+0.025 us at ff_hot with swings of at most 100.01%; at ss_cold the worst
+swing is 102.4% (seed 7, whose edges are resolved: 6.6 and 0.43 ns), and at
+tt with ``chgtol=1e-15`` 100.96%.

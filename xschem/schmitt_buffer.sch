@@ -5,6 +5,11 @@ V {}
 S {}
 E {}
 T {SCHMITT BUFFER} 60 -640 0 0 0.6 0.6 {}
+T {MHA: holds a high while kick_b is low, the state that matches
+the tap held low, so the buffer leaves start-up on its input
+and out first moves on the first tap edge. Without it a stayed
+low while pb was off, and out rose before the ring moved.
+W=0.5 L=3 like MHC: 0.18 pA of GIDL at ff, 70 C once released.} 560 -560 0 0 0.25 0.25 {}
 T {MHC: holds c high, so out low, while kick_b is low at power-up,
 when nb and pb carry almost nothing and c is not driven.
 W=0.5 L=3 like the kick pull-ups of the ring. It sources
@@ -27,16 +32,30 @@ adds little load on b.} 1160 460 0 0 0.25 0.25 {}
 T {MMP: 5.2 nA limiter at code 32, so the crowbar while b crosses
 stays at a few femtocoulombs per edge.
 MMN: 7.3 nA, wide for the same reason as MSN.
-MMPW, MMNW: L=0.5 keeps the load on b small.} 1560 300 0 0 0.25 0.25 {}
-T {MFP, MFN: L=1 trims the crowbar while c crosses,
-and out still switches in under 0.3 us into one
+MMPW, MMNW: L=0.5 keeps the load on b small.
+CU, CD: MIM 5 x 5 um, about 50 fF each from mu to vdd and
+from md to vss, several times c. When MMPW or MMNW turns on,
+c takes their charge and lands past the output inverter's
+threshold within nanoseconds. Without them c stopped at 0.77 V,
+the threshold at ff_hot, and crawled on the limited current:
+out fell in 0.19 us, 0.7 us over mismatch. Each is tied to the
+rail its node rests at, so a supply ramp carries mu up with
+vdd: an nfet gate capacitor to vss held mu low during a slow
+ramp and pulled c down through MMPW.} 1560 300 0 0 0.25 0.25 {}
+T {MFP, MFN: L=0.5. c crosses their threshold within
+nanoseconds, so their crowbar is brief, and the gate
+charge that a fast c couples onto out is half that of
+L=1: out rises 40 mV above the rail at ss_cold, not 95.
+Out switches in under 0.04 us into one
 sky130_fd_sc_hd input at every corner.} 1960 460 0 0 0.25 0.25 {}
 N 60 -300 240 -300 {}
 N 240 -300 400 -300 {}
-N 400 -300 800 -300 {}
+N 400 -300 660 -300 {}
+N 660 -300 800 -300 {}
 N 800 -300 1200 -300 {}
 N 1200 -300 1600 -300 {}
-N 1600 -300 1760 -300 {}
+N 1600 -300 1660 -300 {}
+N 1660 -300 1760 -300 {}
 N 1760 -300 2000 -300 {}
 N 2000 -300 2200 -300 {}
 N 60 240 240 240 {}
@@ -44,7 +63,8 @@ N 240 240 400 240 {}
 N 400 240 800 240 {}
 N 800 240 1200 240 {}
 N 1200 240 1600 240 {}
-N 1600 240 2000 240 {}
+N 1600 240 1660 240 {}
+N 1660 240 2000 240 {}
 N 2000 240 2200 240 {}
 N 400 -300 400 -230 {}
 N 400 -170 400 -160 {}
@@ -79,7 +99,8 @@ N 740 -40 740 40 {}
 N 740 40 760 40 {}
 N 400 -40 480 -40 {}
 N 480 -40 540 -40 {}
-N 540 -40 740 -40 {}
+N 540 -40 660 -40 {}
+N 660 -40 740 -40 {}
 N 1200 -300 1200 -230 {}
 N 1200 -170 1200 -160 {}
 N 1200 -160 1200 -150 {}
@@ -126,6 +147,12 @@ N 1760 -40 1940 -40 {}
 N 2000 -40 2200 -40 {}
 N 1760 -300 1760 -150 {}
 N 1760 -90 1760 -40 {}
+N 660 -300 660 -150 {}
+N 1600 -160 1660 -160 {}
+N 1600 80 1660 80 {}
+N 1660 -300 1660 -220 {}
+N 1660 140 1660 240 {}
+N 660 -90 660 -40 {}
 C {sky130_fd_pr/pfet_01v8.sym} 380 -200 0 0 {name=MIP1
 W=4
 L=12
@@ -380,7 +407,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1980 -120 0 0 {name=MFP
 W=0.5
-L=1
+L=0.5
 nf=1
 mult=1
 ad=0.145
@@ -394,7 +421,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1980 40 0 0 {name=MFN
 W=0.5
-L=1
+L=0.5
 nf=1
 mult=1
 ad=0.145
@@ -419,6 +446,21 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -120 0 0 {name=MHA
+W=0.5
+L=3
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 -190 2 0 {name=CU model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 110 0 0 {name=CD model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {devices/iopin.sym} 60 -300 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 60 240 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 60 -500 0 1 {name=p3 lab=pb}
@@ -469,3 +511,5 @@ C {devices/lab_pin.sym} 1600 80 0 1 {name=l40 sig_type=std_logic lab=md}
 C {devices/lab_pin.sym} 480 -40 0 1 {name=l41 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 880 -40 0 1 {name=l42 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1680 -40 0 1 {name=l43 sig_type=std_logic lab=c}
+C {devices/lab_pin.sym} 620 -120 0 0 {name=l44 sig_type=std_logic lab=kick_b}
+C {devices/lab_pin.sym} 660 -120 0 1 {name=l45 sig_type=std_logic lab=vdd}
