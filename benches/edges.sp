@@ -9,9 +9,10 @@
 .include benches/fixture.sp
 .tran 2u {tstop} 0 200u
 
-* The output edge lasts about 20 ns. Gear with trtol=0.2 places time points
-* inside it, so a short pulse there is seen rather than stepped over.
-.option trtol=0.2
+* The output edge lasts nanoseconds. Gear with trtol=0.2 and a chgtol of 1 fC,
+* as in benches/osc.sp, place time points inside it, so a short pulse there is
+* seen rather than stepped over.
+.option trtol=0.2 chgtol=1e-15
 
 * Eight ring periods after the first, then stop.
 .option autostop

@@ -10,10 +10,12 @@
 .include benches/fixture.sp
 .tran 2u {tstop} 0 200u
 
-* The output edge lasts about 20 ns. Gear with trtol=0.2 places time points
+* The output edge lasts nanoseconds. Gear with trtol=0.2 places time points
 * inside it, so the edge time, the crowbar charge and the hd load's share are
-* resolved. The default trtol steps over the edge and reads it as 118 us.
-.option trtol=0.2
+* resolved. The buffer's nodes hold a few femtocoulombs, below the default
+* chgtol of 10 fC, which let one step cross the whole snap in some mismatch
+* samples, so chgtol is 1 fC.
+.option trtol=0.2 chgtol=1e-15
 
 * The run stops at the fourth rising edge, so tstop is only an upper bound.
 .option autostop
