@@ -72,7 +72,7 @@ osc: netlists
 # ranges allow beyond the three of CI. Run by hand, not in CI.
 CROSSING_JOBS ?= 4  # benches side by side, one ngspice thread each
 CROSSING_CORNERS := ss_cold ff_hot_low sf fs ff_cap_high ss_cap_low
-CROSSING_BENCHES := osc edges loop startup leak step
+CROSSING_BENCHES := osc edges loop startup leak step powerup
 CROSSING_CORE    := mirror_ratio array_current
 
 crossings: netlists
