@@ -394,7 +394,7 @@ this kit:
        voltage and never start at code 0, and an unheld output gave a false
        tick at power-up (DR-7 and DR-17).
    * - The output stage is a starved Schmitt trigger, a middle inverter
-       limited to 5 to 7 nA and a full-rail inverter.
+       limited by copies of ``nb`` and ``pb`` and a full-rail inverter.
      - The starved ring node slews at about 0.05 V/us, and an unstarved
        inverter would conduct for microseconds on each edge (DR-6).
    * - The trim switches are thick-oxide nfet_g5v0d10v5 devices, two in

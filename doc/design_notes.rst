@@ -98,7 +98,8 @@ threshold (1 to 2.6 us edges, up to 39 pC an edge at ff) and was dropped.
 Long input switches (L=3 and 6 um) left their channel charge on the Schmitt
 node, so they are L=0.5 um. The nfet limiters are wide (W=80 um) rather than
 short, because their current per micrometre hardly changes between L=0.35 and
-1.5 um. The middle inverter runs at 5 to 7 nA, not the planned 10 nA.
+1.5 um. The middle inverter's limiters are sized by W/L against the bias
+diodes, 64 times for MMP and 160 times for MMN.
 
 Ring switch leakage
 -------------------

@@ -61,14 +61,15 @@ ended SIGNOFF PASS.
      - Load sized from T = 9 C (2 VDD - Vtrip,n - Vtrip,p) / I with measured
        trips and current.
      - function_typical row, supply bench
-     - met, 11.19 Hz at tt; trips 0.31 V and vdd - 0.61 V
+     - met, 11.19 Hz at tt
    * - DR-6
      - An unstarved inverter behind the starved Schmitt trigger conducts for
        microseconds on every edge.
      - medium
      - Middle inverter limited to about 10 nA from ``nb``.
      - osc bench prints ``edge_us`` and ``load_na``, power row
-     - middle inverter limited to 5 to 7 nA; power met, 1.127 nW
+     - middle inverter limited by copies of ``nb`` and ``pb``; power met,
+       1.127 nW
    * - DR-7
      - At its operating point the ring can sit balanced and take seconds to
        start.

@@ -13,25 +13,25 @@ W=0.5 L=3 like MHC: 0.18 pA of GIDL at ff, 70 C once released.} 560 -560 0 0 0.2
 T {MHC: holds c high, so out low, while kick_b is low at power-up,
 when nb and pb carry almost nothing and c is not driven.
 W=0.5 L=3 like the kick pull-ups of the ring. It sources
-microamperes against the 7.3 nA of MMN, and its GIDL is
+microamperes against the nanoamperes of MMN, and its GIDL is
 0.18 pA at ff, 70 C once released.} 1700 -520 0 0 0.25 0.25 {}
 T {MIP1, MIP2: two pb copies against one in the keeper,
 so the input stage always overrides it, 2 x 89 pA at code 32.
 MIN1, MIN2: two nb copies against one in the keeper.
 MIPW, MINW: L=0.5 keeps the channel charge off a, so a slews
 fast, and the tap sees about 5 fF.} 60 300 0 0 0.25 0.25 {}
-T {MSP: 2.1 nA limiter at code 32, enough to turn b in a few
+T {MSP: W/L 24 times the pb diode's, enough to turn b in a few
 microseconds while a moves at tens of mV/us.
-MSN: 2.9 nA at code 32. The nfet current per width hardly
+MSN: W/L 64 times the nb diode's. The nfet current per width hardly
 rises below L=1.5, so width sets it.
 MSPW, MSNW: L=0.5 keeps the load and the kickback on a small.} 760 300 0 0 0.25 0.25 {}
 T {MKP, MKN: keeper from b back onto a, one pb and one nb copy
 (89 pA at code 32), holds a against mismatch between
 the input-stage halves. MKPW, MKNW: L=0.5 so the keeper
 adds little load on b.} 1160 460 0 0 0.25 0.25 {}
-T {MMP: 5.2 nA limiter at code 32, so the crowbar while b crosses
+T {MMP: W/L 64 times the pb diode's, so the crowbar while b crosses
 stays at a few femtocoulombs per edge.
-MMN: 7.3 nA, wide for the same reason as MSN.
+MMN: W/L 160 times the nb diode's, wide for the same reason as MSN.
 MMPW, MMNW: L=0.5 keeps the load on b small.
 CU, CD: MIM 5 x 5 um, about 50 fF each from mu to vdd and
 from md to vss, several times c. When MMPW or MMNW turns on,
