@@ -687,6 +687,16 @@ L=0.5 as well it crossed half of ``v(vdd)`` at 0.34 V and fell again at 0.38 V
 at tt and ff_hot, two early edges. MIM capacitors tied to the rail each node
 rests at let the ramp carry ``mu`` up with vdd, and the bench reads no edge.
 
+At the sf crossing with the 100 ms ramp the bench first read one early edge
+that was the real one. ``kick`` let go at 70 ms, ``vg`` then sagged to
+1.15 V, and the tap's first edge took 35 ms from 10 to 90% of the supply, so
+``out`` rose on it at 0.6 V of tap, before the tap reached half of ``v(vdd)``
+(``make crossings``, extracted core). The bench now counts output edges
+before the tap leaves its rail (10% of the final supply) and any beyond one
+while the tap's first edge rises to 90% of ``v(vdd)``. It reads none at sf,
+and a copy with MHA's gate on vdd still reads one at ff_hot, which is the
+planted fault ``start_hold_off``.
+
 Output edge over mismatch
 -------------------------
 
@@ -721,9 +731,14 @@ the whole snap. With the capacitors the snap is faster still, and the osc
 bench reads the step in more samples: at ss_cold 12 of 30 read 1.46 to
 1.75 us, and at tt 12 of 30 read 0.19 to 0.29 us. With ``chgtol=1e-15`` in
 the osc deck the same 30 samples at tt read 0.011 to 0.015 us, every fall
-between 0.6 and 1.5 ns, at about half as long again per run. The osc deck
-is not this change's, so the ``output_edge_mismatch`` row is pending until
-it resolves the edge (``signoff/pending``).
+between 0.6 and 1.5 ns, at about half as long again per run. The osc and
+edges decks now set ``chgtol=1e-15``, which took 34.9 s of CPU against 30.0 s
+for the osc bench at tt. After the pb cascode of the mirror, 29 of the 30
+samples at tt read 0.0126 to 0.0155 us and sample 2 read a fall of 0.134 us
+(``signoff sim signoff/badgiro.toml osc --corner tt --samples 30``, extracted
+core). Rerun with extra breakpoints, sample 2 fell in 1.4 ns, so a step can
+still cross a snap now and then, and the row's 0.18 us holds such a reading
+too.
 
 The overshoot is real. With the capacitors and MFP and MFN at L=1, resolved
 runs put ``out`` up to 100 mV above the rail at ss_cold when it falls (a
