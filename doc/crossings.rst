@@ -9,8 +9,11 @@ not part of CI.
 Run
 ---
 
-``make crossings CROSSING_JOBS=2`` on 2026-12-25, from the tree that holds
-this file, took 831 s of wall time beside other runs. It runs every bench
+``make crossings CROSSING_JOBS=3`` on 2026-12-25, from the tree that holds
+this file after the pb cascode of the mirror and the buffer's start-up hold.
+The power-up bench was run again at every crossing once it counted against
+the tap leaving its rail (design notes, "Output edge before the ring at
+power-up"), and its figures below are from that second run. It runs every bench
 with ``signoff sim ... --corner CORNER --samples 0 -j 1``: the whole-circuit
 benches from ``benches/crossings.toml`` (which includes
 ``signoff/badgiro.toml``) and the two block benches from
@@ -72,7 +75,7 @@ The MIM capacitors are the clamp's gate capacitor (``clamp_ota``) and the
 startup capacitor (``startup``). The ring's loads are MOS capacitors, whose
 value follows the transistor corner, so the capacitor corner reaches the
 clamp loop, the supply step and start-up, and hardly the frequency
-(8.2103 Hz at ff_hot, 8.2130 Hz at ff_cap_high).
+(7.6696 Hz at ff_hot, 7.6699 Hz at ff_cap_high).
 
 Table
 -----
@@ -93,61 +96,68 @@ judges it at every corner it is given, so its misses at ss and at ff with
    * - osc
      - whole circuit, code 32
      - ss_cold
-     - 18.11 Hz, duty 50.8%, swing 100.1%, 1.306 nW, edge 0.012 us
-     - function_corners, output_swing, output_duty, power met
+     - 17.63 Hz, duty 50.6%, swing 100.0%, 1.287 nW, edge 0.031 us
+     - function_corners, output_swing, output_duty, power, output_edge met
    * - osc
      - whole circuit, code 32
      - ff_hot_low
-     - 10.74 Hz, duty 50.7%, swing 100.0%, 0.916 nW, edge 0.031 us
+     - 10.25 Hz, duty 50.4%, swing 100.1%, 0.890 nW, edge 0.017 us
      - met
    * - osc
      - whole circuit, code 32
      - sf
-     - 11.16 Hz, duty 51.0%, swing 100.0%, 1.127 nW, edge 0.074 us
+     - 10.65 Hz, duty 50.7%, swing 100.0%, 1.097 nW, edge 0.017 us
      - met
    * - osc
      - whole circuit, code 32
      - fs
-     - 11.19 Hz, duty 50.4%, swing 100.0%, 1.120 nW, edge 0.073 us
+     - 10.72 Hz, duty 50.0%, swing 100.3%, 1.097 nW, edge 0.013 us
      - met
    * - osc
      - whole circuit, code 32
      - ff_cap_high
-     - 8.213 Hz, duty 50.7%, swing 100.0%, 1.223 nW, edge 0.197 us
+     - 7.670 Hz, duty 50.2%, swing 100.0%, 1.120 nW, edge 0.024 us
      - met
    * - osc
      - whole circuit, code 32
      - ss_cap_low
-     - 18.12 Hz, duty 50.8%, swing 100.1%, 1.306 nW, edge 0.035 us
+     - 17.63 Hz, duty 50.6%, swing 102.3%, 1.287 nW, edge 0.007 us
      - met
    * - edges
      - whole circuit, code 32
      - each of the six
      - 16 output crossings over eight ring periods, 0 false edges, at each
      - output_edges met at each
+   * - powerup
+     - whole circuit, code 32, 10 us, 1 ms and 100 ms ramps
+     - each of the six
+     - no early output edge at each; the tap's first edge after the 100 ms
+       ramp ends at 110.4 / 97.2 / 149.1 / 142.4 / 100.5 / 112.9 ms
+       (ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low)
+     - powerup_edges met at each
    * - loop
      - clamp with the extracted array and mirror
      - ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low
-     - phase margin 57.30 / 52.60 / 56.93 / 57.18 / 57.52 / 51.78 deg;
-       OTA headroom at 1.62 V 144.0 / 129.5 / 92.0 / 173.8 / 129.5 /
-       144.0 mV
+     - phase margin 58.56 / 54.40 / 58.41 / 58.73 / 59.02 / 53.40 deg;
+       OTA headroom at 1.62 V 143.9 / 129.9 / 91.9 / 173.3 / 129.9 /
+       143.9 mV
      - clamp_stability met at each; lowest margin with the low MIM
        capacitor, lowest headroom at sf
    * - startup
      - whole circuit, codes 0 and 63
      - ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low
-     - 13.9 / 97.6 / 98.9 / 97.2 / 122.0 / 15.5 ms
+     - 16.4 / 103.5 / 107.0 / 101.7 / 133.0 / 18.0 ms
      - startup met at each
    * - leak
      - ring stage at code 0, 70 C
      - ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low
-     - starve over leakage 155.8 / 74.1 / 51.4 / 204.3 / 73.4 / 155.8
+     - starve over leakage 90.1 / 46.6 / 32.3 / 115.7 / 46.3 / 90.1
      - leakage_ratio met at each; lowest at sf, where the NMOS off
        leakage is largest against a slow starve device
    * - step
      - clamp with the extracted array and mirror
      - ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low
-     - vg back within 3 mV after 4.03 / 6.40 / 4.87 / 4.54 / 7.42 / 3.70 ms
+     - vg back within 3 mV after 4.23 / 6.33 / 4.87 / 4.77 / 6.84 / 3.80 ms
      - supply_step met at each
    * - array_current
      - extracted array at codes 0, 32 and 63
@@ -156,32 +166,19 @@ judges it at every corner it is given, so its misses at ss and at ff with
        0.031 / 1.839 / 0.014%
      - array_current met at each
    * - mirror_ratio
-     - extracted mirror
-     - ss_cold / sf / fs / ff_cap_high / ss_cap_low
-     - worst copy error 0.644 / 0.186 / 0.179 / 0.235 / 0.644%
-     - mirror_ratio met
-   * - mirror_ratio
-     - extracted mirror
-     - ff_hot_low
-     - copy ratio 1.0079 to 1.0100, worst error 1.003%
-     - missed (limit 1%); listed in ``signoff/pending`` as
-       ``crossings_mirror_ratio_ff_hot_low``
+     - extracted mirror, nb and pb copies
+     - ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low
+     - worst copy error 0.637 / 0.990 / 0.192 / 0.173 / 0.290 / 0.637%
+     - mirror_ratio met at each, with little margin at ff_hot_low
 
-The one miss
-------------
+The closest case
+----------------
 
-At ff, 70 C and 1.62 V the mirror's copy current is 1.003% above the pass
+At ff, 70 C and 1.62 V the mirror's copies are 0.990% above the pass
 current at the largest of the four bench currents (177 pA), against the
-project's own 1% limit of the ``mirror_ratio`` row; the specification has no
-row on the mirror alone. The pass stack's drain sits at ``vg``, so its
-drain-source voltage is vdd - vref, 0.17 V at 1.62 V, while the copy stack's
-drain sits at ``nb``, 0.15 to 0.21 V over the four currents (the bench's deck
-at this corner with ``v(nb)`` printed), so the copy has about 1.4 V. The
-pass stack is then close to the edge of saturation, and the fast
-low-threshold devices at 70 C turn the difference into the 1% error; at
-1.98 V (ff_hot) the same mirror copies within 0.235%. The whole circuit
-holds every row there (10.74 Hz at code 32), and the supply_low and
-supply_high rows already judge the frequency's supply dependence, which this
-error is part of. A mend (a cascode on the copy that copies the pass stack's drain voltage)
-would change the drawn mirror and was not made; the case stays in
-``signoff/pending`` with its figure.
+project's own 1% limit of the ``mirror_ratio`` row. The pass stack's drain
+sits at ``vg``, so its drain-source voltage is vdd - vref, 0.17 V at 1.62 V,
+and the pass stack is close to the edge of saturation there. Before the pb
+cascode the copy stack's drain sat at ``nb`` and the error was 1.003%; it now
+sits at the MNBC diode, 0.34 to 0.78 V, which brings it under the limit. The
+whole circuit holds every row at that crossing (10.25 Hz at code 32).

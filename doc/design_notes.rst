@@ -250,10 +250,10 @@ At the ff_hot_low crossing (ff, 70 C, 1.62 V) the drawn mirror copied
 (``make crossings``, extracted mirror). The pass stack has only vdd - vref,
 0.17 V, from source to drain there, against about 1.4 V on the copy stack,
 whose drain sits at ``nb`` (0.15 to 0.21 V). At 1.98 V the same mirror copies
-within 0.235%. Not fixed: a cascode that gives the copy the pass stack's
-drain voltage would change the drawn mirror, and the whole circuit meets
-every row at that crossing. The case is listed in ``signoff/pending``
-(``doc/crossings.rst``).
+within 0.235%. The pb cascode (next entries) moved the copy stack's drain
+from ``nb`` up to the MNBC diode, 0.34 to 0.78 V, and the same crossing now
+copies 0.990% high, inside the limit with little margin (``make crossings``,
+extracted mirror, ``doc/crossings.rst``).
 
 Tests on a clean tree
 ---------------------
