@@ -628,14 +628,20 @@ A dummy conducts nothing and its capacitances join ``vg`` to itself, so
 ``scripts/finger_junctions.tcl`` now leaves the dummies out of the netlist
 that the benches simulate (LVS drops them anyway).
 
-The oscillator bench keeps its 200 us maximum step, Gear and ``trtol=0.2``.
-Against the same deck at 5 us, each reading the third period (rise 2 to 3;
-rise 3 to 4 at ff_hot), it now agrees within 0.28% at tt (11.190 against
-11.221 Hz), 0.24% at ss_cold (18.116 against 18.159 Hz) and 0.01% at ff_hot
-(8.2165 against 8.2176 Hz), extracted array and mirror with the other
-blocks from their schematics. Between those steps the figure at ff_hot
-still moves: 8.173, 8.174 and 8.187 Hz at 50, 20 and 10 us, 0.55% at most
-from the 5 us run. The sink runs put that remainder in the array as well.
+The oscillator bench keeps its 200 us maximum step, Gear and ``trtol=0.2``,
+and since the buffer's rework it also sets ``chgtol=1e-15`` for the output
+edge. On the final circuit (pb cascode and buffer hold in), against the same
+deck at 5 us, each reading one period after the second, it agrees within
+0.28% at tt (10.691 against 10.721 Hz), 0.19% at ss_cold (17.627 against
+17.660 Hz) and 0.17% at ff_hot (7.669 against 7.682 Hz), extracted array and
+mirror with the other blocks from their schematics. The figure is not
+converged to better than that. At ff_hot a 20 us step reads 7.628 Hz, 0.70%
+below the 5 us run, and a mismatch sample at tt rerun with a breakpoint
+source added after its measured edges read 10.93 against 11.02 Hz, because
+the extra breakpoints changed the steps from the start. The sink runs put
+this remainder in the array as well. It is a third of the 3% trim row and
+half a trim step, and the trim search steps on the transistors at each
+corner.
 
 Two more simulator errors at ``vg`` stay and do not move with the step. The
 current that the array takes from ``vg`` is 0.6 to 0.8% above what it
