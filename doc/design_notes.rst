@@ -639,7 +639,7 @@ converged to better than that. At ff_hot a 20 us step reads 7.628 Hz, 0.70%
 below the 5 us run, and a mismatch sample at tt rerun with a breakpoint
 source added after its measured edges read 10.93 against 11.02 Hz, because
 the extra breakpoints changed the steps from the start. The sink runs put
-this remainder in the array as well. It is a third of the 3% trim row and
+this remainder in the array as well. It is a quarter of the 3% trim row and
 half a trim step, and the trim search steps on the transistors at each
 corner.
 
