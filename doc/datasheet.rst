@@ -530,7 +530,7 @@ current from the code, the temperature and vref, the frequency as that
 current over a charge per period that depends on supply and temperature, and
 the edges from a continuous integrator and a hysteretic comparator made of
 smooth currents. The output swings rail to rail through 3.8 Mohm, and the
-supply draws 7 times the array current. Its defaults are the fit at tt. The
+supply draws 6.8 times the array current at tt. Its defaults are the fit at tt. The
 model bench writes each corner's fit as a ``.model`` line
 (``badgiro.model`` in its run folder), and a deck uses it as follows:
 
@@ -632,38 +632,38 @@ are not refitted at other corners.
      - tt fit
      - Meaning
    * - i_gidl, tc_gidl
-     - 1.383 pA, -7.3e-5 /K
+     - 1.392 pA, 1.5e-4 /K
      - GIDL current of one unit at 27 C and its temperature slope
    * - i_junction, ea
-     - 3.59 fA, 0.8 eV
+     - 3.19 fA, 0.8 eV
      - junction current of one unit at 27 C and its activation energy
    * - i_leak, tc_leak, i_leak_junction
-     - 0.570 pA, 0.030 /K, -2.9 fA
+     - -0.164 pA, 0.167 /K, 57 fA
      - current that does not depend on the code
    * - vref0, v_gidl
      - 1.45 V, 0.103 V
      - reference of the fit and the e-folding voltage of the array current
    * - q0, qv1, qv2
-     - 7.94 pC, 0.756 /V, -0.123 /V^2
+     - 8.31 pC, 0.822 /V, -0.059 /V^2
      - charge per period at 27 C and 1.8 V, and its supply terms
    * - qt1, qt2
-     - 6.9e-4 /K, -2.1e-6 /K^2
+     - 8.2e-4 /K, 4.7e-8 /K^2
      - temperature terms of the charge
    * - beta, i_ref
-     - 1.020, 90 pA
+     - 1.027, 90 pA
      - exponent of the frequency in the array current, about i_ref
    * - i_supply_ratio
-     - 7.0
+     - 6.8
      - supply current over array current
    * - v_trim, v_trim_step, v_trim_width
      - 0.33 V, 31 mV, 70 mV
      - pin voltage at which trim0's group is half on, the rise per bit, and
        the width of the turn-on
 
-The fitted values and the defaults come from the model bench at tt
-(``signoff sim signoff/badgiro.toml model --corner tt --samples 0 -j 1``),
-whose ``badgiro.model`` was written into the module with ``tclsh
-scripts/model.tcl defaults FILE``. The model bench fits these at each corner
+The fitted values and the defaults come from the model bench at tt as
+``make sweeps`` ran it (``signoff sim signoff/badgiro.toml model --corner tt
+--samples 0 -j 1``), whose ``badgiro.model`` was written into the module
+with ``tclsh scripts/model.tcl defaults FILE``. The model bench fits these at each corner
 from block runs: the array current with the clamp at codes 0, 32 and 63 at
 0, 27 and 70 C, and the ring and buffer's frequency against the current drawn
 from ``vg``, at 1.62, 1.8 and 1.98 V at the corner's temperature and at 0, 27

@@ -23,13 +23,13 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     // tclsh scripts/model.tcl defaults with its badgiro.model.
 
     // ARRAY CURRENT
-    parameter real i_gidl = 1.38264e-12;            // A, GIDL current of one unit at 27 C
-    parameter real tc_gidl = -7.31527e-05;          // 1/K
-    parameter real i_junction = 3.58992e-15;        // A, junction current of one unit at 27 C
+    parameter real i_gidl = 1.39162e-12;            // A, GIDL current of one unit at 27 C
+    parameter real tc_gidl = 0.000151501;           // 1/K
+    parameter real i_junction = 3.18874e-15;        // A, junction current of one unit at 27 C
     parameter real ea = 0.8;                        // eV, junction activation energy
-    parameter real i_leak = 5.70038e-13;            // A, code-independent leakage at 27 C
-    parameter real tc_leak = 0.0299114;             // 1/K
-    parameter real i_leak_junction = -2.91687e-15;  // A
+    parameter real i_leak = -1.63914e-13;           // A, code-independent leakage at 27 C
+    parameter real tc_leak = 0.167471;              // 1/K
+    parameter real i_leak_junction = 5.72712e-14;   // A
     parameter real vref0 = 1.45;                    // V
     parameter real v_gidl = 0.103 from (0:inf);     // V, from 0.99%/mV of frequency against vref at tt
 
@@ -39,16 +39,16 @@ module badgiro(vdd, vss, vref, trim0, trim1, trim2, trim3, trim4, trim5, out);
     parameter real v_trim_width = 0.07 from (0:inf); // V
 
     // CHARGE PER PERIOD
-    parameter real q0 = 7.93847e-12 from (0:inf);   // C, at 27 C and 1.8 V
-    parameter real qv1 = 0.756415;                  // 1/V
-    parameter real qv2 = -0.122993;                 // 1/V^2
-    parameter real qt1 = 0.000689176;               // 1/K
-    parameter real qt2 = -2.10084e-06;              // 1/K^2
-    parameter real beta = 1.02041;                  // exponent of the frequency in the array current
+    parameter real q0 = 8.30548e-12 from (0:inf);   // C, at 27 C and 1.8 V
+    parameter real qv1 = 0.8224;                    // 1/V
+    parameter real qv2 = -0.0592741;                // 1/V^2
+    parameter real qt1 = 0.000822832;               // 1/K
+    parameter real qt2 = 4.67568e-08;               // 1/K^2
+    parameter real beta = 1.02706;                  // exponent of the frequency in the array current
     parameter real i_ref = 9e-11 from (0:inf);      // A
 
     // SUPPLY AND OUTPUT
-    parameter real i_supply_ratio = 6.99727;        // supply current over array current, above v_start
+    parameter real i_supply_ratio = 6.82393;        // supply current over array current, above v_start
     parameter real r_out = 3.8e6 from (0:inf);      // ohm, output pull-up and pull-down
     parameter real c_out = 5e-15 from [0:inf);      // F, output wiring
 
