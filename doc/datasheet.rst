@@ -536,7 +536,7 @@ model bench writes each corner's fit as a ``.model`` line
 
 ::
 
-   .model badgiro_fit badgiro i_gidl=1.38264e-12 ...
+   .model badgiro_fit badgiro i_gidl=1.39162e-12 ...
    N1 vdd vss vref trim0 trim1 trim2 trim3 trim4 trim5 out badgiro_fit
    .control
    pre_osdi build/model/badgiro.osdi

@@ -312,7 +312,10 @@ line through codes 0, 32 and 63), because it holds the floating ``sd`` nodes of
 the switched-off groups. Its interpolation leaves the model's array current at
 code 0 and 45 C 2 to 4% from the bench's. At the trimmed codes the model's
 frequency over 0 to 70 C stays within 1.9% of the transistors' (the datasheet's
-model accuracy table).
+model accuracy table). These figures were taken with the array's
+dummies in the netlist, whose spurious current sat in that leakage (see
+"Frequency against the time step"). Without them the tt fit of ``make
+sweeps`` gives -0.16 pA at 27 C.
 
 Model bench and sweep scripts
 -----------------------------
