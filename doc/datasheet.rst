@@ -330,7 +330,8 @@ netgen LVS (``signoff run signoff/badgiro_core.toml``, CI).
 .. figure:: mirror_layout.png
 
    ``mirror``: six pass and six copy devices interdigitated in one row with
-   end dummies, each W=4 L=12 diode beside its copy.
+   end dummies, each W=4 L=12 diode beside its copy, and the cascode pair
+   MNBC and MNCC of the pb copy in a second row above MNB and MNC.
 
 How to trim
 -----------
