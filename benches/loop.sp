@@ -68,6 +68,10 @@ foreach c 0 63
   let loop = (tv*ti-1)/(tv+ti+2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  * A failed measure leaves these values, which give no margin, rather than
+  * the previous code's.
+  let unity = 0
+  let unity_deg = -180
   meas ac unity when loop_db=0 fall=1
   meas ac unity_deg find loop_deg at=unity
   let margin = 180+unity_deg
