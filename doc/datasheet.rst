@@ -48,7 +48,9 @@ Pins
      - clamp reference, 1.45 V, a gate input with no DC current
    * - trim0..trim5
      - digital input
-     - static trim code, trim5 the most significant bit, high switches a group of units in
+     - static trim code, trim5 the most significant bit, high switches a group
+       of units in; low at most 0.1 V and high at least 0.9 V (trim pin
+       thresholds under Behavioural model), for example from logic on vdd
    * - out
      - digital output
      - wake tick, full rail, for one sky130_fd_sc_hd input

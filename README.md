@@ -35,7 +35,7 @@ units into the array to bring each part to 10 Hz.
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
 | vref | input | clamp reference, 1.45 V from a bench source (an on-chip reference is later work) |
-| trim0..trim5 | input | static trim code, trim5 the most significant bit; high switches a group of units in |
+| trim0..trim5 | input | static trim code, trim5 the most significant bit; high (at least 0.9 V) switches a group of units in, low must be at most 0.1 V |
 | out | output | wake tick, full rail, for one sky130_fd_sc_hd input |
 
 There is one mode. The timer starts by itself from the supply ramp and runs
