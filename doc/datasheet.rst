@@ -558,7 +558,8 @@ The model is fitted from 1.62 to 1.98 V and is valid only there. Below
 1.62 V it extrapolates its fitted supply law down to 1.0 V. It releases the
 oscillator around ``v_start`` (0.9 V), and below 0.85 V it holds ``out`` low
 and its supply current falls to zero. The transistors leave the supply law
-below 1.55 V and run far faster, so the model must not be used there:
+below 1.55 V and run far faster (up to 204 Hz at 1.4 V), so the model must
+not be used there:
 
 .. list-table:: Code 32 at tt below the fitted supply range
    :header-rows: 1
@@ -570,36 +571,37 @@ below 1.55 V and run far faster, so the model must not be used there:
      - Transistors' power
      - Model's power
    * - 1.55 V
-     - 14.45 Hz
-     - 14.00 Hz
-     - 0.98 nW
+     - 14.03 Hz
+     - 13.57 Hz
      - 0.97 nW
-   * - 1.5 V
-     - 19.79 Hz
-     - 14.76 Hz
-     - 1.18 nW
      - 0.94 nW
+   * - 1.5 V
+     - 19.31 Hz
+     - 14.35 Hz
+     - 1.16 nW
+     - 0.91 nW
    * - 1.4 V
-     - 206.3 Hz
-     - 16.59 Hz
-     - 8.08 nW
-     - 0.88 nW
+     - 204.4 Hz
+     - 16.22 Hz
+     - 8.04 nW
+     - 0.85 nW
    * - 1.2 V
-     - 154.1 Hz
-     - 22.41 Hz
-     - 3.95 nW
-     - 0.75 nW
+     - 153.8 Hz
+     - 22.12 Hz
+     - 3.94 nW
+     - 0.73 nW
    * - 1.0 V
-     - 86.65 Hz
-     - 35.57 Hz
+     - 86.46 Hz
+     - 35.29 Hz
      - 1.43 nW
-     - 0.63 nW
+     - 0.61 nW
 
 The transistors' figures are from the oscillator bench
 (``signoff sim signoff/badgiro.toml osc --corner tt --samples 0 -j 1 --at
 vdd=1.0,1.2,1.4,1.5,1.55``, extracted array and mirror, other blocks
-schematic), and the model's from its equation with the tt defaults, which
-the model follows within 0.01% at 1.2 V (``tests/cases/model_low_supply.sp``).
+schematic), and the model's from its own decks (``scripts/model.tcl``) with
+the tt defaults, which follow its equation within 0.01% at 1.2 V
+(``tests/cases/model_low_supply.sp``).
 
 A trim pin is read against vss, as the gates of its group's switch read it.
 A larger group needs more switch current, so its threshold rises by about

@@ -7,7 +7,7 @@
 // plain tran with ngspice's defaults holds the frequency of the equation.
 // The model is valid from 1.62 to 1.98 V, where it is fitted. Below 1.62 V it
 // extrapolates its supply law down to 1.0 V, although the transistors leave
-// that law below 1.55 V and run faster (206 Hz at 1.4 V, tt, code 32), and
+// that law below 1.55 V and run faster (204 Hz at 1.4 V, tt, code 32), and
 // below v_start it holds out low and draws no supply current.
 
 `include "disciplines.vams"
