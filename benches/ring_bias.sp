@@ -8,8 +8,11 @@
 * Without the array's load on vg, a 200 us step left ngspice short of a time
 * step at an output edge in 3 of 54 runs over temperature, supply and current.
 * At 100 us none of them failed, and the frequency moved by 0.15% at most.
+* With the buffer's charge reservoirs, the run at ff, 70 C, 1.62 V and code
+* 63's current stopped short of a time step at 5.4 ms again, and the 1 fC
+* chgtol of the oscillator bench lets it through.
 .tran 2u {tstop} 0 100u
-.option method=gear trtol=0.2
+.option method=gear trtol=0.2 chgtol=1e-15
 
 * The run stops at the fourth rising edge of the output.
 .option autostop

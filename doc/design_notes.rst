@@ -777,3 +777,15 @@ against 1.127 nW. Over the 30 mismatch samples, the edge is 0.020 to
 0.025 us at ff_hot with swings of at most 100.01%; at ss_cold the worst
 swing is 102.4% (seed 7, whose edges are resolved: 6.6 and 0.43 ns), and at
 tt with ``chgtol=1e-15`` 100.96%.
+
+Ring bench short of a time step
+-------------------------------
+
+After the buffer got its charge reservoirs, the model bench at ff_hot
+stopped on its ring run at 1.62 V, 70 C and code 63's current: ngspice gave
+up at 5.4 ms with "timestep too small" (``make sweeps``, extracted core),
+and the other ring runs went through. The same run went through with a
+50 us maximum step, with ``reltol=1e-4`` and with ``chgtol=1e-15``. The ring
+bench now takes the oscillator bench's ``chgtol=1e-15``, and the model bench
+then ran at tt, ss_cold and ff_hot with model_agreement at 0.52, 0.69 and
+0.63% (``signoff sim signoff/badgiro.toml model``).
