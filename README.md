@@ -11,7 +11,8 @@ its sources and drains at ground, so band-to-band tunnelling at the gate-drain
 overlap draws a picoampere current from `vg`. A subthreshold OTA holds `vg` at
 the reference `vref` (1.45 V) through a low-threshold pass device, and a
 matched copy of that device mirrors the array current into the NMOS and PMOS
-bias lines `nb` and `pb`. These starve a nine-stage ring oscillator, whose
+bias lines `nb` and `pb` (the copy into `pb` is cascoded, so that it sees the
+drain voltage of the `nb` diode). These starve a nine-stage ring oscillator, whose
 period is nine times the load charge over the starve current. A current-starved
 Schmitt trigger and a limited middle inverter turn the slow ring node into a
 clean edge without crowbar current.
@@ -25,7 +26,7 @@ units into the array to bring each part to 10 Hz.
  vref ─► clamp_ota ─► gate ─► mirror (pass ═ copy) ─► nb, pb ─► ring (9 stages) ─► schmitt_buffer ─► out
              ▲                  │ drain = vg                      ▲ kick, kick_b        ▲ nb, pb
              └──── vg ◄─────────┴──► gidl_source (32 + 1+2+4+8+16+32 units) ◄── trim0..trim5
- startup: pulls gate down weakly and holds the ring in a fixed pattern until vg is up
+ startup: pulls gate down weakly, holds the ring in a fixed pattern and the buffer in the matching state until vg is up
 ```
 
 ## Pins
