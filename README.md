@@ -12,10 +12,10 @@ overlap draws a picoampere current from `vg`. A subthreshold OTA holds `vg` at
 the reference `vref` (1.45 V) through a low-threshold pass device, and a
 matched copy of that device mirrors the array current into the NMOS and PMOS
 bias lines `nb` and `pb` (the copy into `pb` is cascoded, so that it sees the
-drain voltage of the `nb` diode). These starve a nine-stage ring oscillator, whose
-period is nine times the load charge over the starve current. A current-starved
-Schmitt trigger and a limited middle inverter turn the slow ring node into a
-clean edge without crowbar current.
+drain voltage of the `nb` diode). These starve a nine-stage ring oscillator,
+whose period is nine times the load charge over the starve current. A
+current-starved Schmitt trigger and a limited middle inverter turn the slow
+ring node into a clean edge without crowbar current.
 
 Tunnelling current hardly depends on temperature, which is why it replaces the
 usual subthreshold bias here. It does depend strongly on the oxide thickness,
