@@ -424,25 +424,25 @@ datasheet-runs``, extracted core, 2026-12-25):
      - 1.50 V
      - Sensitivity at 1.45 V
    * - tt
-     - 6.72 Hz
-     - 8.73 Hz
-     - 11.19 Hz
-     - 14.27 Hz
-     - 18.06 Hz
+     - 6.41 Hz
+     - 8.34 Hz
+     - 10.69 Hz
+     - 13.65 Hz
+     - 17.33 Hz
      - 0.99 %/mV
    * - ss_cold
-     - 10.87 Hz
-     - 14.05 Hz
-     - 18.11 Hz
-     - 23.23 Hz
-     - 29.83 Hz
-     - 1.01 %/mV
+     - 10.51 Hz
+     - 13.65 Hz
+     - 17.63 Hz
+     - 22.64 Hz
+     - 29.10 Hz
+     - 1.02 %/mV
    * - ff_hot
-     - 5.45 Hz
-     - 6.64 Hz
-     - 8.21 Hz
-     - 10.13 Hz
-     - 12.44 Hz
+     - 5.07 Hz
+     - 6.22 Hz
+     - 7.67 Hz
+     - 9.47 Hz
+     - 11.67 Hz
      - 0.85 %/mV
 
 About 1% per mV asks this of a reference for the clamp. A fixed error of the
@@ -498,25 +498,25 @@ because the kit's BSIM4 gives GIDL no noise.
      - Cycle to cycle, rms
      - Of the period
    * - tt
-     - 89.35 ms
-     - 19.9 us
-     - 41.3 us
-     - 45.9 us
-     - 514 ppm
+     - 93.56 ms
+     - 20.7 us
+     - 42.2 us
+     - 47.1 us
+     - 504 ppm
    * - ss_cold
-     - 55.22 ms
-     - 13.1 us
-     - 27.4 us
-     - 30.5 us
-     - 552 ppm
+     - 56.72 ms
+     - 13.4 us
+     - 27.7 us
+     - 30.8 us
+     - 544 ppm
    * - ff_hot
-     - 121.8 ms
-     - 25.8 us
-     - 52.5 us
-     - 58.6 us
-     - 481 ppm
+     - 130.4 ms
+     - 27.3 us
+     - 54.4 us
+     - 61.0 us
+     - 468 ppm
 
-The total also holds a bound of 2.0 to 3.7 us for the thermal noise left on
+The total also holds a bound of 2.1 to 4.0 us for the thermal noise left on
 each ring node as its interval starts. The shared noise of the bias chain
 dominates, and at 1 Hz the nb diode of
 the mirror and the starve device itself give most of the n current's noise.

@@ -53,59 +53,64 @@ model's use.
 
 The figures below come from `signoff run signoff/badgiro.toml` and
 `signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a fresh
-clone of main with an empty HOME on 2026-12-25, on one 8-core machine (the
-clone had no locked limits beside it, so the lock comparison did not run).
-Both ended SIGNOFF PASS. "Worst" is the worst corner of tt (27 C, 1.8 V),
+clone of main with an empty HOME and the locked limits beside it on
+2026-12-25, on one 8-core machine. Both ended SIGNOFF PASS, and the lock
+comparison passed. "Worst" is the worst corner of tt (27 C, 1.8 V),
 ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The datasheet,
 `doc/datasheet.rst`, gives the minimum, typical and maximum of each figure.
 
 Every bench of the whole circuit simulates the drawn array and mirror from
-their extracted netlists (the array with each finger's own junction, see
-`doc/unit.rst`) and the other blocks (clamp OTA, startup, ring, Schmitt
-buffer and the hd load) from their schematics, which are not drawn yet.
-signoff labels these rows "met on the schematic", and notes each block that
-it simulated with no layout; the source column says which drawn cells a
-figure includes.
+their extracted netlists (the array with each finger's own junction and
+without its shorted dummies, see `doc/unit.rst` and the design notes) and
+the other blocks (clamp OTA, startup, ring, Schmitt buffer and the hd load)
+from their schematics, which are not drawn yet. signoff labels these rows
+"met on the schematic", and notes each block that it simulated with no
+layout; the source column says which drawn cells a figure includes.
 
 | row | limit | worst | corner | source |
 | --- | --- | --- | --- | --- |
-| function_typical, f at code 32 | 8.5 to 11.5 Hz | 11.19 Hz | tt | extracted array and mirror, other blocks schematic |
-| function_corners, f at code 32 | 6.7 to 20 Hz | 8.21 Hz (18.11 Hz at ss_cold) | ff_hot | extracted array and mirror, other blocks schematic |
-| trim_accuracy, error at the chosen code | at most 3% | 0.98% (codes 25, 11, 47) | ss_cold | extracted array and mirror, other blocks schematic; code picked by the model, then stepped on the transistors |
-| trim_tempco, drift over 0 to 70 C | at most 25% | 15.4% | ff_hot | extracted array and mirror, other blocks schematic |
-| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.880 | ss_cold | extracted array and mirror, other blocks schematic |
-| supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.168 | ss_cold | extracted array and mirror, other blocks schematic |
-| supply_stretch (stretch) | at most 10% | 16.5%, missed | tt | extracted array and mirror, other blocks schematic |
-| output_swing | at least 98% | 100.0% | tt | extracted array and mirror, other blocks schematic |
-| output_duty | 40 to 60% | 50.8% | ss_cold | extracted array and mirror, other blocks schematic |
-| power, code 32 with the hd load | at most 20 nW | 1.127 nW | tt | extracted array and mirror, other blocks schematic |
-| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.045 | tt | extracted array and mirror (no mismatch drawn on the kit's GIDL), other blocks schematic |
-| model_agreement, codes 0, 32 and 63 | at most 5% | 0.85% (0.46% ss_cold, 0.21% ff_hot) | tt | Verilog-A model fitted at the corner, against the extracted array and mirror with the other blocks schematic |
-| clamp_stability, phase margin | at least 45 deg | 52.07 deg | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
-| startup, codes 0 and 63 | at most 300 ms | 125.1 ms | ff_hot | extracted array and mirror, other blocks schematic |
-| leakage_ratio at 70 C | at least 10 | 73.4 | ff_hot | ring stage schematic |
-| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 0.9999 and 1.022 | ss_cold, tt | extracted array and mirror, other blocks schematic |
-| supply_step (own row), vg recovery | at most 100 ms | 6.9 ms | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
+| function_typical, f at code 32 | 8.5 to 11.5 Hz | 10.69 Hz | tt | extracted array and mirror, other blocks schematic |
+| function_corners, f at code 32 | 6.7 to 20 Hz | 7.67 Hz (17.63 Hz at ss_cold) | ff_hot | extracted array and mirror, other blocks schematic |
+| trim_accuracy, error at the chosen code | at most 3% | 0.77% (codes 28, 12, 51) | ss_cold | extracted array and mirror, other blocks schematic; code picked by the model, then stepped on the transistors |
+| trim_tempco, drift over 0 to 70 C | at most 25% | 14.5% | ff_hot | extracted array and mirror, other blocks schematic |
+| supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.868 | ss_cold | extracted array and mirror, other blocks schematic |
+| supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.183 | ss_cold | extracted array and mirror, other blocks schematic |
+| supply_stretch (stretch) | at most 10% | 17.8%, missed | tt | extracted array and mirror, other blocks schematic |
+| output_swing | at least 98% | 100.0% | ff_hot | extracted array and mirror, other blocks schematic |
+| output_duty | 40 to 60% | 50.6% | ss_cold | extracted array and mirror, other blocks schematic |
+| power, code 32 with the hd load | at most 20 nW | 1.098 nW | tt | extracted array and mirror, other blocks schematic |
+| mismatch, sigma/mean of 30 samples | at most 0.10 | 0.036 | tt | extracted array and mirror (no mismatch drawn on the kit's GIDL), other blocks schematic |
+| model_agreement, codes 0, 32 and 63 | at most 5% | 0.69% (0.52% tt, 0.63% ff_hot) | ss_cold | Verilog-A model fitted at the corner, against the extracted array and mirror with the other blocks schematic |
+| clamp_stability, phase margin | at least 45 deg | 53.9 deg | ff_hot | extracted array and mirror, clamp OTA and startup schematic |
+| startup, codes 0 and 63 | at most 300 ms | 135.3 ms | ff_hot | extracted array and mirror, other blocks schematic |
+| leakage_ratio at 70 C, with the released kick devices | at least 10 | 46.3 | ff_hot | ring stage schematic |
+| restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 0.9997 and 1.0002 | ss_cold, tt | extracted array and mirror, other blocks schematic |
+| supply_step (own row), vg recovery | at most 100 ms | 6.41 ms | ff_hot | extracted array and mirror, other blocks schematic |
 | output_edges (own row), false output edges over eight periods | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
+| powerup_edges (own row), early output edges for 10 us, 1 ms and 100 ms ramps | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
+| powerup_level (own row), lowest supply at which the hd input has a gain of one | at least 0.05 V | 0.06 V | ff_hot | hd inverter of the kit |
+| output_edge (own row), 10 to 90% at the hd input | at most 0.18 us | 0.031 us | ss_cold | extracted array and mirror, other blocks schematic |
+| output_edge_mismatch (own row), 30 samples | at most 0.18 us | 0.134 us (sample 2; the others 0.013 to 0.016 us) | tt | extracted array and mirror, other blocks schematic |
+| edge_budget (own row), edge that spends 5% of the IP's charge in the hd input | at least 0.18 us | 0.191 us | ff_hot | hd inverter of the kit |
 | array_current (own row, core), current per unit at codes 0, 32 and 63 against the schematic's | at most 2% | 1.84% | ff_hot | extracted array |
-| mirror_ratio (own row, core), I(nb)/I(vg) | at most 1% | 0.64% | ss_cold | extracted mirror |
+| mirror_ratio (own row, core), both copies against the array current | at most 1% | 0.64% | ss_cold | extracted mirror |
 
-DRC and LVS of the drawn array and mirror are clean, and all four planted
+DRC and LVS of the drawn array and mirror are clean, and all five planted
 faults were caught: the trim5 group on the trim4 pin, once against
-function_typical and once against model_agreement (the model's code-32
-figure fell from 11.25 to 9.36 Hz at tt), a PMOS starve gate on vdd
-(startup) and one fixed unit strapped to the trim0 line (lvs). The osc bench
-at tt printed 11.19 Hz, 50.7% duty, 1.127 nW and an edge of 0.057 us (10 to
-90% at the hd input, the slower of rise and fall), with 1.3 pA of average
-current in the hd load.
+function_typical (5.25 Hz at tt) and once against model_agreement (the
+model's code-32 figure fell from 10.73 to 8.89 Hz at tt), a PMOS starve
+gate on vdd (startup, 349 ms), the buffer's start-up hold stuck off
+(powerup_edges, one early edge at ff_hot) and one fixed unit strapped to
+the trim0 line (lvs). The osc bench at tt printed 10.69 Hz, 50.4% duty,
+1.098 nW and an edge of 0.015 us (10 to 90% at the hd input, the slower of
+rise and fall), with 1.0 pA of average current in the hd load.
 
 The trim search sweeps the fitted model over all 64 codes, and the
-transistors then step from the model's code. The model picked codes 25, 10
-and 47 and the transistors chose 25, 11 and 47 (tt, ss, ff), each in two
-whole-circuit runs. In that run the trim bench took 327 s (tt), 313 s
-(ss_cold) and 346 s (ff_hot) of wall time, the model bench 160 s, 193 s and
-323 s, and `.ci/run` took 1185 s (19.8 minutes) from the package install to
-the printed pending list.
+transistors then step from the model's code. The model picked codes 28, 12
+and 51, and the transistors kept them (tt, ss, ff), each in two
+whole-circuit runs. `.ci/run` took 1337 s (22.3 minutes) of wall time and
+133.7 core-minutes of CPU (7,923 s user and 98 s system, from
+`/usr/bin/time -v`), from the package install to the printed pending list.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
