@@ -11,7 +11,7 @@ even with gate pulled low and the OTA cannot latch there.
 Low-Vt like the pass, so diode sits near gate at balance.} 1100 -380 0 0 0.25 0.25 {}
 T {C1: 5 pF MIM from gate to vdd. It keeps its value at any bias,
 so gate follows a supply step and the pass Vsg is held.
-The loop bench gives 53.4 deg at worst (ff_hot, code 63).} 1100 -160 0 0 0.25 0.25 {}
+The loop bench gives 53.9 deg at worst (ff_hot, code 63).} 1100 -160 0 0 0.25 0.25 {}
 T {M1, M2: W=5 L=13 (65 um2) keeps the input offset near 1 mV,
 because the array current moves about 1% per mV of vg} 1100 200 0 0 0.25 0.25 {}
 T {MT1, MT2: two copies of the nb diode (W=4 L=12),
