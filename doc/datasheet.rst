@@ -120,120 +120,120 @@ corner on 2026-12-25.
      - Source, run
    * - Frequency, untrimmed
      - code 32
-     - 8.21 (ff_hot)
-     - 11.19
-     - 18.11 (ss_cold)
+     - 7.67 (ff_hot)
+     - 10.69
+     - 17.63 (ss_cold)
      - Hz
      - extracted core, CI
    * - Trimmed frequency
      - 27 C, 1.8 V, code from the trim search
-     - 9.95 (tt)
-     - 9.95
-     - 10.10 (ss)
+     - 9.92 (ss)
+     - 10.01
+     - 10.01 (tt)
      - Hz
      - extracted core, CI
    * - Trim error
      - as above, against 10 Hz
-     - 0.27 (ff)
-     - 0.54
-     - 0.98 (ss)
+     - 0.07 (tt)
+     - 0.07
+     - 0.77 (ss)
      - %
      - extracted core, CI
    * - Trim code
      - as above
-     - 11 (ss)
-     - 25
-     - 47 (ff)
+     - 12 (ss)
+     - 28
+     - 51 (ff)
      -
      - extracted core, CI
    * - Drift over 0 to 70 C
      - trimmed code, 1.8 V, largest change from 27 C
-     - 8.2 (ss)
-     - 11.0
-     - 15.4 (ff)
+     - 6.5 (ss)
+     - 10.2
+     - 14.5 (ff)
      - %
      - extracted core, CI
    * - f(vdd) / f(1.8 V), lowest
      - code 32, vdd 1.62 to 1.98 V
-     - 0.880 (ss_cold)
-     - 0.884
-     - 0.886 (ff_hot)
+     - 0.868 (ss_cold)
+     - 0.872
+     - 0.876 (ff_hot)
      -
      - extracted core, CI
    * - f(vdd) / f(1.8 V), highest
      - as above
-     - 1.159 (ff_hot)
-     - 1.165
-     - 1.168 (ss_cold)
+     - 1.171 (ff_hot)
+     - 1.178
+     - 1.183 (ss_cold)
      -
      - extracted core, CI
    * - Duty cycle
      - code 32
-     - 50.67 (ff_hot)
-     - 50.70
-     - 50.80 (ss_cold)
+     - 50.21 (ff_hot)
+     - 50.36
+     - 50.62 (ss_cold)
      - %
      - extracted core, CI
    * - Output swing
      - code 32, share of vdd
      - 100.0
-     - 100.0
-     - 100.1 (ss_cold)
+     - 100.3
+     - 100.3 (tt)
      - %
      - extracted core, CI
    * - Output edge, 10 to 90%
      - at the hd input, slower of rise and fall
-     - 0.012 (ss_cold)
-     - 0.057
-     - 0.194 (ff_hot)
+     - 0.015 (tt)
+     - 0.015
+     - 0.031 (ss_cold)
      - us
      - extracted core, CI
    * - Supply power
      - code 32, with the hd load
-     - 1.127 (tt)
-     - 1.127
-     - 1.306 (ss_cold)
+     - 1.098 (tt)
+     - 1.098
+     - 1.287 (ss_cold)
      - nW
      - extracted core, CI
    * - Start-up time
      - after a 1 ms supply ramp, codes 0 and 63, to the first full-rail edge
-     - 13.9 (ss_cold)
-     - 97.7
-     - 125.1 (ff_hot)
+     - 16.4 (ss_cold)
+     - 103.2
+     - 135.3 (ff_hot)
      - ms
      - extracted core, CI
    * - Recovery of vg
      - to 3 mV after a 10 us supply step across 1.62 to 1.98 V
-     - 4.0 (ss_cold)
-     - 4.8
-     - 6.9 (ff_hot)
+     - 4.2 (ss_cold)
+     - 4.7
+     - 6.4 (ff_hot)
      - ms
      - extracted core, CI
    * - Frequency after a 5 ms supply dip to 0.5 V
      - over the undisturbed frequency
-     - 0.9999 (ss_cold)
+     - 0.9997 (ss_cold)
      -
-     - 1.022 (tt)
+     - 1.0002 (tt)
      -
      - extracted core, CI
    * - Clamp phase margin
      - worse of codes 0 and 63
-     - 52.1 (ff_hot)
-     - 56.9
-     - 57.3 (ss_cold)
+     - 53.9 (ff_hot)
+     - 58.5
+     - 58.6 (ss_cold)
      - deg
      - extracted array and mirror, CI
    * - Starve current over idle leakage
-     - one ring stage, code 0, 70 C
-     - 73 (ff)
-     - 110
-     - 156 (ss)
+     - one ring stage with its released kick device, code 0, 70 C
+     - 46 (ff)
+     - 67
+     - 90 (ss)
      -
      - schematic, CI
    * - Frequency sigma over mean
      - code 32, 30 mismatch samples, tt only
      -
-     - 0.045
+     - 0.036
      -
      -
      - extracted core, CI
@@ -241,26 +241,26 @@ corner on 2026-12-25.
      - code 32, about 1.45 V
      - 0.85 (ff_hot)
      - 0.99
-     - 1.01 (ss_cold)
+     - 1.02 (ss_cold)
      - %/mV
      - extracted core, DS
    * - Cycle-to-cycle jitter, rms
      - code 32
-     - 30.5 (ss_cold)
-     - 45.9
-     - 58.6 (ff_hot)
+     - 30.8 (ss_cold)
+     - 47.1
+     - 61.0 (ff_hot)
      - us
      - estimate from .noise, DS
    * - Model against transistors
      - codes 0, 32 and 63, largest error
-     - 0.21 (ff_hot)
-     - 0.85
-     - 0.85 (tt)
+     - 0.52 (tt)
+     - 0.52
+     - 0.69 (ss_cold)
      - %
      - model and extracted core, CI
 
 The power row of the specification is stated at tt only. The supply ratio at
-tt (16.5% at 1.62 V) misses the specification's 10% stretch goal, because the
+tt (17.8% at 1.98 V) misses the specification's 10% stretch goal, because the
 ring's trip points sit at fixed offsets from the rails.
 
 Plots
@@ -301,21 +301,21 @@ transistor runs (CI) compare as follows, model against transistors:
      - 27 C
      - 45 C
      - 70 C
-   * - tt, 25
-     - 10.140 against 10.112 Hz (+0.28%)
-     - 10.000 against 9.946 Hz (+0.54%)
-     - 10.031 against 9.855 Hz (+1.79%)
-     - 11.002 against 11.044 Hz (-0.38%)
-   * - ss, 11
-     - 10.316 against 10.370 Hz (-0.52%)
-     - 10.161 against 10.098 Hz (+0.62%)
-     - 10.155 against 10.109 Hz (+0.46%)
-     - 10.854 against 10.923 Hz (-0.63%)
-   * - ff, 47
-     - 10.043 against 10.145 Hz (-1.01%)
-     - 9.956 against 9.973 Hz (-0.17%)
-     - 10.062 against 9.995 Hz (+0.67%)
-     - 11.465 against 11.508 Hz (-0.37%)
+   * - tt, 28
+     - 10.293 against 10.210 Hz (+0.81%)
+     - 10.045 against 10.007 Hz (+0.38%)
+     - 10.009 against 9.961 Hz (+0.48%)
+     - 11.025 against 11.024 Hz (+0.01%)
+   * - ss, 12
+     - 10.193 against 10.157 Hz (+0.36%)
+     - 9.906 against 9.923 Hz (-0.18%)
+     - 9.823 against 9.851 Hz (-0.28%)
+     - 10.560 against 10.570 Hz (-0.10%)
+   * - ff, 51
+     - 10.198 against 10.161 Hz (+0.37%)
+     - 10.004 against 9.973 Hz (+0.32%)
+     - 10.034 against 9.989 Hz (+0.45%)
+     - 11.451 against 11.422 Hz (+0.25%)
 
 Layout
 ------
@@ -344,8 +344,8 @@ code 32 gives a first code, about 64 x 10 Hz / f32 - 32. From there the code
 is stepped by one towards 10 Hz until the error changes sign, and the nearer
 code of the last two is kept. The trim bench does the same in simulation,
 with the fitted model's sweep in place of the first measurement. It chose
-codes 25 (tt), 11 (ss) and 47 (ff) in two transistor runs each, where the
-model alone picked 25, 10 and 47 (CI). A step is at most 3.1%, so the code
+codes 28 (tt), 12 (ss) and 51 (ff) in two transistor runs each, the codes
+that the model picked (CI). A step is at most 3.1%, so the code
 nearest 10 Hz is always within 1.6%.
 
 Porting note
@@ -459,13 +459,15 @@ Power-up
 
 The timer starts by itself from the supply ramp. While ``vg`` is low the
 startup block pulls the pass gate down through a weak device, holds the ring
-nodes in one alternating pattern and holds ``out`` low. Once ``vg`` reaches
-its band the hold is released and the ring starts. ``out`` gives no edge
-before the ring has moved, and the first full-rail edge comes 13.9 ms
-(ss_cold) to 125.1 ms (ff_hot) after the end of a 1 ms ramp (extracted core,
-CI). After a 5 ms dip of the supply to 0.5 V the timer restarts at its
-frequency within 2.2%, and after a 10 us supply step across the range ``vg``
-returns within 3 mV in 6.9 ms or less.
+nodes in one alternating pattern with the tap low, and holds the buffer in
+the matching state, so ``out`` stays low. Once ``vg`` reaches its band the
+hold is released and the ring starts. ``out`` gives no edge before the tap
+leaves its rail, for supply ramps of 10 us, 1 ms and 100 ms at every corner
+(powerup_edges, extracted core, CI), and the first full-rail edge comes
+16.4 ms (ss_cold) to 135.3 ms (ff_hot) after the end of a 1 ms ramp
+(extracted core, CI). After a 5 ms dip of the supply to 0.5 V the timer
+restarts at its frequency within 0.03%, and after a 10 us supply step across
+the range ``vg`` returns within 3 mV in 6.4 ms or less.
 
 The model holds ``out`` low while the supply is below about 0.9 V and gives
 its first rising edge about a quarter period after the supply passes it, so

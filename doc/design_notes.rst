@@ -315,7 +315,8 @@ frequency over 0 to 70 C stays within 1.9% of the transistors' (the datasheet's
 model accuracy table). These figures were taken with the array's
 dummies in the netlist, whose spurious current sat in that leakage (see
 "Frequency against the time step"). Without them the tt fit of ``make
-sweeps`` gives -0.16 pA at 27 C.
+sweeps`` gives -0.16 pA at 27 C, and at the trimmed codes the model stays
+within 0.81% of the transistors over 0 to 70 C.
 
 Model bench and sweep scripts
 -----------------------------
