@@ -384,7 +384,7 @@ this kit:
        voltage.
      - In this kit the unit current moves with the active-width shift of its
        bin, to 1.34 times typical at ss and 0.73 times at ff. Code 32 runs
-       near 11 Hz at tt, so the range reaches 10 Hz at both ends.
+       near 10.7 Hz at tt, so the range reaches 10 Hz at both ends.
    * - The clamp uses a subthreshold five-transistor OTA with a long NMOS
        pair and a pfet_01v8_lvt pass stack, with the pass gate as the
        dominant pole.
@@ -693,3 +693,10 @@ What was not simulated
   (``doc/crossings.rst``).
 - Noise is estimated as above, and ageing, substrate coupling and supply
   noise were not simulated.
+- The whole-circuit frequency agrees with runs at a 40 times shorter step
+  within 0.3%, but moves by up to 0.7% with the step in between, and
+  ngspice's gmin and an error in the current that the array takes from
+  ``vg`` move the array current by about 1% at ff_hot (design notes,
+  "Frequency against the time step"). The trim search steps on the
+  transistors, so these reach the trimmed figures only as part of the trim
+  error.
