@@ -10,7 +10,9 @@ DR-12, DR-17 and DR-18 come from logs and runs. Each case below names the
 test or run that covers it and its result in the last ``signoff run`` of
 each configuration (extracted array and mirror, the other blocks from their
 schematics), as ``.ci/run`` ran them on a clean clone on 2026-12-25: both
-ended SIGNOFF PASS.
+ended SIGNOFF PASS. The cases that a reading of the built IP found, and two
+cases of the review of the internal reference that concern the benches,
+follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -40,20 +42,20 @@ ended SIGNOFF PASS.
      - ``make unit``, trim_tempco row
      - junction share at 70 C on the extracted array at code 63 10.9%
        (tt process), 8.3% (ss), 14.4% (ff) (``make unit``); trim_tempco met,
-       15.4% worst (ff_hot)
+       14.5% worst (ff_hot)
    * - DR-3
      - VG cannot be the dominant pole of the clamp.
      - high
      - The pass gate is the dominant node, VG has no added capacitor.
      - loop bench, clamp_stability row
-     - met, 52.07 deg worst (ff_hot)
+     - met, 53.9 deg worst (ff_hot)
    * - DR-4
      - At 1.62 V a standard-threshold pass device pushes its gate below the
        OTA tail node.
      - high
      - Pass device and copy in pfet_01v8_lvt, long narrow input pair.
      - loop bench prints ``headroom_mv``, supply and function_corners rows
-     - headroom 129.5 mV worst (ff_hot); supply rows met
+     - headroom 129.9 mV worst (ff_hot); supply rows met
    * - DR-5
      - A starved stage trips near device turn-on, so a 1 pF load gives
        6.5 Hz at code 32.
@@ -61,7 +63,7 @@ ended SIGNOFF PASS.
      - Load sized from T = 9 C (2 VDD - Vtrip,n - Vtrip,p) / I with measured
        trips and current.
      - function_typical row, supply bench
-     - met, 11.19 Hz at tt
+     - met, 10.69 Hz at tt
    * - DR-6
      - An unstarved inverter behind the starved Schmitt trigger conducts for
        microseconds on every edge.
@@ -69,7 +71,7 @@ ended SIGNOFF PASS.
      - Middle inverter limited to about 10 nA from ``nb``.
      - osc bench prints ``edge_us`` and ``load_na``, power row
      - middle inverter limited by copies of ``nb`` and ``pb``; power met,
-       1.127 nW
+       1.098 nW
    * - DR-7
      - At its operating point the ring can sit balanced and take seconds to
        start.
@@ -77,26 +79,27 @@ ended SIGNOFF PASS.
      - Startup holds the ring nodes in a fixed pattern until VG is up; runs
        start from the supply ramp and measure after the second period.
      - startup row at codes 0 and 63, mismatch row
-     - met, 125.1 ms worst (ff_hot); 30 of 30 samples oscillate
+     - met, 135.3 ms worst (ff_hot); 30 of 30 samples oscillate
    * - DR-8
      - The first planted faults did not fail any row.
      - medium
      - Faults are a PMOS starve gate tied to vdd and the trim5 group wired to
        the trim4 pin. The model bench reads the array through the top level's
        GIDL source, so the trim5 slip also reaches the model.
-     - the three ``[[fault]]`` entries of ``signoff/badgiro.toml`` (the trim5
+     - three ``[[fault]]`` entries of ``signoff/badgiro.toml`` (the trim5
        slip once against function_typical and once against
-       model_agreement) and the layout fault of DR-13
-     - all four faults caught; with the trim5 slip the model's code-32
-       figure moved from 11.25 to 9.36 Hz at tt (18.08 to 15.01 Hz at
-       ss_cold, 8.22 to 6.87 Hz at ff_hot) and model_agreement failed at
-       65.6 to 69.2%
+       model_agreement), the layout fault of DR-13 and the start-up hold
+       fault of B-2
+     - all five faults caught; with the trim5 slip the model's code-32
+       figure moved from 10.73 to 8.89 Hz at tt (17.69 to 14.69 Hz at
+       ss_cold, 7.72 to 6.42 Hz at ff_hot) and model_agreement failed at
+       67.5 to 69.7%
    * - DR-9
      - OTA offset moves the array current about 1% per mV.
      - medium
      - At least 65 um2 per input and load device.
      - mismatch row, 30 samples at tt
-     - met, sigma/mean 0.045
+     - met, sigma/mean 0.036
    * - DR-10
      - Process moves the unit current, so code 32 cannot sit exactly on
        10 Hz at tt.
@@ -105,14 +108,14 @@ ended SIGNOFF PASS.
        rises at ss and falls at ff, the reverse of the hand estimate, and the
        kit draws no mismatch on it (its toxe mismatch term is commented out).
      - trim bench at every process corner, trim_accuracy row
-     - met, codes 25 (tt), 11 (ss) and 47 (ff), error 0.98% worst (ss_cold)
+     - met, codes 28 (tt), 12 (ss) and 51 (ff), error 0.77% worst (ss_cold)
    * - DR-11
      - The OTA slews the gate capacitor slowly, so a start-up that slams the
        gate to ground takes hundreds of milliseconds to recover.
      - medium
      - Startup pulls the gate through a weak device.
      - startup row
-     - met, 125.1 ms worst
+     - met, 135.3 ms worst
    * - R-1
      - The array's n-well to substrate leakage flows from VG through the
        pass device and is absent from every netlist.
@@ -127,14 +130,14 @@ ended SIGNOFF PASS.
      - high
      - The gate capacitor returns to vdd.
      - step bench, supply_step row
-     - met, 6.9 ms worst
+     - met, 6.4 ms worst
    * - R-3
      - A restart after a brief supply dip can leave three edges in the ring.
      - high
      - While VG is low, startup forces all nine ring nodes into one
        alternating pattern.
      - dip bench, restart_low and restart_high rows
-     - met, ratios 0.9999 to 1.022
+     - met, ratios 0.9997 to 1.0002
    * - DR-12
      - The output edge lasts about 20 ns, but the osc bench printed an edge
        of 160 us, one 200 us step, so the buffer's crowbar charge, the hd
@@ -148,8 +151,9 @@ ended SIGNOFF PASS.
        edges bench counts output edges against ring tap edges.
      - edges bench, output_edges row; osc bench ``edge_us``
      - false edges 0 at every corner (16 crossings over eight periods);
-       ``edge_us`` 0.057 (tt), 0.012 (ss_cold), 0.19 (ff_hot); the
-       reference run agreed on power within 0.13%
+       ``edge_us`` 0.015 (tt), 0.031 (ss_cold), 0.026 (ff_hot) with
+       ``chgtol=1e-15`` since (B-3); the reference run agreed on power
+       within 0.13%
    * - DR-13
      - A dummy cut from ``vg`` cannot fail LVS, because signoff drops every
        MOS whose drain, gate and source share one net.
@@ -173,7 +177,7 @@ ended SIGNOFF PASS.
        refused, and a missing, garbled or foreign netlist fails); extracted
        current per unit within
        0.031% (tt), 0.014% (ss_cold) and 1.84% (ff_hot) of the schematic's;
-       trim_tempco met, 15.4% worst (ff_hot)
+       trim_tempco met, 14.5% worst (ff_hot)
    * - DR-15
      - A model 4.5% low inside model_agreement picks a code at ff whose
        neighbours all miss 3%.
@@ -183,10 +187,9 @@ ended SIGNOFF PASS.
      - trim search cases at 1.045 and 0.955 times the model sweep
        (``tests/all.tcl``); trim bench at every corner
      - held: both cases return the true nearest code (43 and 50, where the
-       model alone picks 46). The model picked codes 25, 10 and 47 and the
-       transistors chose 25, 11 and 47 (tt, ss, ff) in two runs each;
-       trim_accuracy met, 0.98% worst (ss); model_agreement met, 0.85%
-       worst (tt)
+       model alone picks 46). The model picked codes 28, 12 and 51 and the
+       transistors kept them (tt, ss, ff) in two runs each; trim_accuracy
+       met, 0.77% worst (ss); model_agreement met, 0.69% worst (ss_cold)
    * - DR-16
      - With the n-well diode out of the drawn array, the clamp benches saw
        no well diode while the top level did, and the well capacitance
@@ -198,8 +201,8 @@ ended SIGNOFF PASS.
        substrate is counted once, by the diode; the finger netlist takes
        Magic's copy (108.2 fF) off ``vg``.
      - loop bench at ff_hot on the extracted array, clamp_stability row
-     - met, 52.07 deg at code 63 and 54.59 deg at code 0 (ff_hot,
-       extracted array and mirror); headroom 129.5 mV
+     - met, 53.9 deg at code 63 and 56.5 deg at code 0 (ff_hot,
+       extracted array and mirror); headroom 129.9 mV
    * - DR-17
      - At ss_cold ``out`` gave one high pulse before the ring moved, and
        the startup bench read its end as the first edge.
@@ -208,9 +211,9 @@ ended SIGNOFF PASS.
        ``out`` low, while ``kick_b`` is low; the startup bench takes the
        first output edge after a ring tap edge.
      - startup bench at every corner, startup row
-     - ``out`` stays low until the ring runs; startup met, 125.1 ms worst
-       (ff_hot), 97.7 ms at tt (code 0 first edge at 98.7 ms, code 63 at
-       34.6 ms)
+     - ``out`` stays low until the ring runs; startup met, 135.3 ms worst
+       (ff_hot), 103.2 ms at tt (code 0 first edge at 104.2 ms, code 63 at
+       4.8 ms); the power-up case at slow ramps is B-2
    * - DR-18
      - ngspice in batch mode ran each deck's ``.tran`` again after its
        ``.control`` block, so every osc and startup run simulated twice.
@@ -219,5 +222,129 @@ ended SIGNOFF PASS.
      - one "Initial Transient Solution" pass in each log; CI wall time
      - one pass in each osc log (two in each startup log, one for each
        code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after,
-       20.8 min once the model bench and its fault were added, and 19.5 min
-       with one job runner for every bench
+       20.8 min once the model bench and its fault were added, 19.5 min
+       with one job runner for every bench, and 22.3 min (133.7 core-minutes)
+       with the power-up bench and its fault
+
+Third reading: the built IP
+---------------------------
+
+Runs outside the project and a reading of the built IP found the cases
+B-1 to B-8. DR-21 and DR-31 come from the third and fourth rounds of the
+review of the plan for the internal reference, and are closed here because
+the benches that they concern serve both top levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 14 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - B-1
+     - The frequency at code 32 and ff_hot moved by 2.3% between maximum
+       steps of 200, 20 and 5 us, more than one trim step.
+     - high
+     - The array's 238 shorted dummies drew a spurious current from ``vg``
+       that changed with the step; they are left out of the simulated
+       netlist (design notes, "Frequency against the time step").
+     - the osc deck against a 5 us copy at each corner (outside CI)
+     - dummies out; the osc deck agrees with a 5 us copy within 0.28% (tt),
+       0.19% (ss_cold) and 0.17% (ff_hot), and moves by up to 0.7% at
+       steps in between (listed in the datasheet's unsimulated effects)
+   * - B-2
+     - With a 100 ms supply ramp at ff_hot, ``out`` rose 10.6 ms before the
+       ring's first tap edge, because the buffer's first node stayed low
+       while ``pb`` was off.
+     - high
+     - A pfet W=0.5 L=3 (MHA) holds the buffer's first node high while
+       ``kick_b`` is low, the state that matches the held tap.
+     - powerup bench, powerup_edges row at every corner for 10 us, 1 ms
+       and 100 ms ramps
+     - met, no early edge at any corner or crossing; the planted fault
+       ``start_hold_off`` caught (one early edge at ff_hot)
+   * - B-3
+     - Over mismatch the output edge at the hd input reached 1.66 us at
+       ss_cold and 0.70 us at ff_hot, against 0.06 us typical.
+     - medium
+     - Two 50 fF MIM capacitors on the middle inverter's limited nodes
+       carry ``c`` past the output inverter's threshold in nanoseconds;
+       MFP and MFN at L=0.5 halve the kick onto ``out``; the osc and edges
+       decks set ``chgtol=1e-15`` so that a step cannot cross the snap.
+     - output_edge row at every corner, output_edge_mismatch row over the
+       30 samples at tt
+     - met, 0.031 us worst at the corners (ss_cold); 0.013 to 0.016 us in 29
+       of 30 samples and 0.134 us in sample 2 against 0.18 us
+   * - B-4
+     - The leakage bench left out the released kick device on each ring
+       node.
+     - medium
+     - The held stages carry the kick devices of the ring nodes that they
+       stand for.
+     - leak bench, leakage_ratio row
+     - met, 46.3 worst (ff_hot), from 73 without the kick devices
+   * - B-5
+     - The loop, step and noise benches retyped the bias block and missed
+       the buffer's limiters on ``nb`` and ``pb``; five decks typed their own
+       trim pins.
+     - medium
+     - The benches place the top level's own subcircuits, and one include
+       drives the trim pins from ``vdd`` through 10k.
+     - loop, step and noise benches; ``scripts/netlist_diff.tcl`` on the
+       top level before and after the split (same 639 devices)
+     - clamp_stability met, 53.9 deg worst (ff_hot); supply_step met,
+       6.4 ms worst
+   * - B-6
+     - The mirror bench held ``pb`` at ``vdd``, so the pb copy was never
+       checked; checked, it was 6.4 to 13.3% high.
+     - high
+     - A cascode (MNCC over MNC, biased by MNBC on MNB) gives MNC the nb
+       diode's drain voltage.
+     - mirror_ratio row on the extracted mirror, both copies
+     - met on both copies, 0.64% worst (ss_cold); 0.990% at the ff_hot_low
+       crossing
+   * - B-7
+     - A user's deck of the model with ngspice's default options wandered
+       from 10.0 to 11.2 Hz, did not start from a DC supply, drew current
+       at 0 V, counted a trim pin at 0.9 V as half a bit, and its text and
+       defaults did not match the runs.
+     - medium
+     - The model bounds its own step at the folds and the output edge, is
+       held low for 1 us from t = 0, scales its supply current with the
+       release, takes the transistors' trim thresholds, states its range
+       of 1.62 to 1.98 V, and takes its defaults from the tt fit.
+     - eight user decks in ``tests/model.tcl``; model bench at every corner
+     - 21 model tests pass; model_agreement met, 0.69% worst (ss_cold)
+   * - B-8
+     - Text differed from the runs: the junction test count, the clamp's
+       margin, the step recovery, the copy error per unit, and trip points
+       and buffer currents that no bench prints; ``make osc`` ran tt
+       whatever corner it was given.
+     - low
+     - Each figure is brought to a named run or left out, and ``make osc``
+       takes ``CORNER``.
+     - ``make osc CORNER=ss_cold``; the runs named beside each figure
+     - done
+   * - DR-21
+     - ``startup.sp`` counted the clamp as settled at fixed 1.445 and
+       1.455 V crossings, both allowed to fail, so a ``vg`` outside that band
+       passed on the first output edge alone.
+     - medium
+     - The band is 5 mV either side of the run's own final ``vg``, and a run
+       without the lower crossing prints no time.
+     - startup bench, startup row at every corner
+     - met, 135.3 ms worst (ff_hot); ``vg`` settled within 0.5 mV of
+       1.45 V in every run
+   * - DR-31
+     - ``step.sp`` judged recovery in a 40 ms window against a 100 ms limit
+       and against ``vg`` before the step.
+     - medium
+     - 150 ms windows, the band centred on ``vg``'s mean over the last 10 ms
+       of each window, and a run outside the band at that point prints the
+       whole window.
+     - step bench, supply_step row at every corner
+     - met, 6.4 ms worst (ff_hot); each step's ``vg`` settled within 0.5 mV
+       of 1.45 V
