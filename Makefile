@@ -127,6 +127,7 @@ datasheet-runs: netlists
 tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
+	tclsh tests/powerup.tcl
 	tclsh tests/model.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/datasheet.tcl
