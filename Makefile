@@ -128,6 +128,7 @@ tcltest: netlists
 	tclsh tests/all.tcl
 	tclsh tests/edges.tcl
 	tclsh tests/powerup.tcl
+	tclsh tests/hd_input.tcl
 	tclsh tests/model.tcl
 	tclsh tests/fit.tcl
 	tclsh tests/datasheet.tcl

@@ -144,8 +144,8 @@ and prints `signoff/pending` whatever the verdict. `make osc` leaves out the
 The trim bench prints each code's frequency as its run ends.
 
 `make test` is the test command. It runs the Tcl tests (trim search, array
-junctions, edge count, power-up edge count, model, model fit, the datasheet
-scripts and the job runner) before
+junctions, edge count, power-up edge count, hd input measures, model, model
+fit, the datasheet scripts and the job runner) before
 `signoff run`. Four more targets run outside CI:
 
 | target | what it runs |
