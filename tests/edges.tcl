@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 source [file join $here expect.tcl]
-source [file join $root scripts files.tcl]
+source [file join $here decks.tcl]
 namespace import ::files::*
 
 # The bench's own lines, from its window to its last echo.
@@ -18,14 +18,7 @@ proc count_lines {} {
 
 # PWL text of a wave that starts low and toggles at the given times, 10 ns edges.
 proc pwl {toggles} {
-    set points {0 0}
-    set level 0
-    foreach time [lsort -real $toggles] {
-        lappend points [format %.9g $time] [expr {1.8 * $level}]
-        set level [expr {1 - $level}]
-        lappend points [format %.9g [expr {$time + 10e-9}]] [expr {1.8 * $level}]
-    }
-    return "pwl($points)"
+    return "pwl([decks::toggles $toggles])"
 }
 
 # Ring tap with a 100 ms period for the given number of periods.
@@ -39,14 +32,10 @@ proc tap_toggles {periods} {
 
 # Runs the counting block on the waves and returns crossings and false_edges.
 proc count {tap out} {
-    set folder [file join $::root build tests edges]
-    file mkdir $folder
     set deck "* edge count test\n.subckt ring\nvtap tap 0 [pwl $tap]\nrtap tap 0 1meg\n.ends\n"
     append deck "xdut ring\nvout out 0 [pwl $out]\nvvdd vdd 0 1.8\n"
     append deck ".tran 10u 1.2 0 1m\n.control\nset num_threads=1\nrun\n[count_lines].endc\n.end\n"
-    spit [file join $folder run.sp] $deck
-    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
-    set log [slurp [file join $folder run.log]]
+    set log [decks::run edges $deck]
     if {![regexp -line {^crossings = (\S+)$} $log -> crossings]
         || ![regexp -line {^false_edges = (\S+)$} $log -> false_edges]
         || ![string is double -strict $crossings] || ![string is double -strict $false_edges]} {

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 source [file join $here expect.tcl]
-source [file join $root scripts files.tcl]
+source [file join $here decks.tcl]
 namespace import ::files::*
 
 # The bench's deck with its inverter line replaced by the given lines.
@@ -21,11 +21,7 @@ proc deck {load} {
 
 # Runs the deck and returns edge_limit_us and gain_one_v, rounded.
 proc measure {load} {
-    set folder [file join $::root build tests hd_input]
-    file mkdir $folder
-    spit [file join $folder run.sp] [deck $load]
-    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
-    set log [slurp [file join $folder run.log]]
+    set log [decks::run hd_input [deck $load]]
     if {![regexp -line {^edge_limit_us = (\S+)$} $log -> limit] || ![string is double -strict $limit]
             || ![regexp -line {^gain_one_v = (\S+)$} $log -> gain_one] || ![string is double -strict $gain_one]} {
         error "no figures"

@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 
 source [file join $here expect.tcl]
-source [file join $root scripts files.tcl]
+source [file join $here decks.tcl]
 namespace import ::files::*
 
 # The bench's own lines for one ramp, from the start of the count to the
@@ -27,30 +27,13 @@ proc pwl {points} {
 set supply {0 0 1m 1.8}
 set tap {0 0 20m 0 30m 1.8}
 
-# Output that starts low and toggles at the given times, 10 ns edges, and
-# follows the supply while high.
-proc out_wave {toggles} {
-    set points {0 0}
-    set level 0
-    foreach time [lsort -real $toggles] {
-        lappend points $time [expr {1.8 * $level}]
-        set level [expr {1 - $level}]
-        lappend points [expr {$time + 10e-9}] [expr {1.8 * $level}]
-    }
-    return $points
-}
-
 # Runs the counting block on the waves and returns its count of early edges.
 proc count {tap out} {
-    set folder [file join $::root build tests powerup]
-    file mkdir $folder
     set deck "* power-up count test\n.subckt dut vdd\nvtap tap 0 [pwl $tap]\nrtap tap 0 1meg\n.ends\n"
     append deck "vvdd vdd 0 [pwl $::supply]\nxdut vdd dut\nvout out 0 [pwl $out]\nvfinal final 0 1.8\n"
     append deck ".tran 10u 40m 0 100u\n.control\nset num_threads=1\nrun\nlet live = 0.05\nset tr = test\n"
     append deck "[count_lines]echo \"edges = \$&edges\"\nquit\n.endc\n.end\n"
-    spit [file join $folder run.sp] $deck
-    catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
-    set log [slurp [file join $folder run.log]]
+    set log [decks::run powerup $deck]
     if {![regexp -line {^edges = (\S+)$} $log -> edges] || ![string is double -strict $edges]} {
         error "no edge count"
     }
@@ -58,16 +41,16 @@ proc count {tap out} {
 }
 
 # KNOWN ANSWERS
-expect "out rises once on the tap's slow first edge" {count $tap [out_wave {25e-3}]} 0
-expect "out rises at the tap's first 10% as well" {count $tap [out_wave {21e-3}]} 0
-expect "a pulse before the tap leaves its rail" {count $tap [out_wave {10e-3 10.5e-3 25e-3}]} 2
-expect "out rises before the tap leaves its rail" {count $tap [out_wave {15e-3}]} 1
-expect "a second pulse while the tap rises" {count $tap [out_wave {22e-3 23e-3 25e-3}]} 2
+expect "out rises once on the tap's slow first edge" {count $tap [decks::toggles {25e-3}]} 0
+expect "out rises at the tap's first 10% as well" {count $tap [decks::toggles {21e-3}]} 0
+expect "a pulse before the tap leaves its rail" {count $tap [decks::toggles {10e-3 10.5e-3 25e-3}]} 2
+expect "out rises before the tap leaves its rail" {count $tap [decks::toggles {15e-3}]} 1
+expect "a second pulse while the tap rises" {count $tap [decks::toggles {22e-3 23e-3 25e-3}]} 2
 expect "out already high when the count starts" {count $tap [list 0 0 5u 1.8 5e-3 1.8 5.00001e-3 0 25e-3 0 25.00001e-3 1.8]} 2
 
 # INPUTS THAT MUST FAIL
-expect "a tap that never moves" {count {0 0 40m 0} [out_wave {25e-3}]} 999
-expect "a tap that stops short of 90%" {count {0 0 20m 0 30m 1.2} [out_wave {25e-3}]} 999
+expect "a tap that never moves" {count {0 0 40m 0} [decks::toggles {25e-3}]} 999
+expect "a tap that stops short of 90%" {count {0 0 20m 0 30m 1.2} [decks::toggles {25e-3}]} 999
 
 puts "power-up count: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
