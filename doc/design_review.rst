@@ -223,7 +223,7 @@ follow in their own table.
      - one pass in each osc log (two in each startup log, one for each
        code); ``.ci/run`` on a clean clone 27 min before, 15.4 min after,
        20.8 min once the model bench and its fault were added, 19.5 min
-       with one job runner for every bench, and 22.3 min (133.7 core-minutes)
+       with one job runner for every bench, and 19.1 min (111.6 core-minutes)
        with the power-up bench and its fault
 
 Third reading: the built IP

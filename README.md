@@ -108,9 +108,11 @@ rise and fall), with 1.0 pA of average current in the hd load.
 The trim search sweeps the fitted model over all 64 codes, and the
 transistors then step from the model's code. The model picked codes 28, 12
 and 51, and the transistors kept them (tt, ss, ff), each in two
-whole-circuit runs. `.ci/run` took 1337 s (22.3 minutes) of wall time and
-133.7 core-minutes of CPU (7,923 s user and 98 s system, from
-`/usr/bin/time -v`), from the package install to the printed pending list.
+whole-circuit runs. `.ci/run` took 1144 s (19.1 minutes) of wall time and
+111.6 core-minutes of CPU (6,609 s user and 85 s system, from
+`/usr/bin/time -v`), from the package install to the printed pending list;
+an earlier run of the same benches beside other work took 22.3 minutes and
+133.7 core-minutes, with the same figures.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
