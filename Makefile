@@ -1,6 +1,6 @@
 XSCHEMRC := xschem/xschemrc
 XSCHEM   := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
-CELLS    := gidl_unit gidl_source clamp_ota mirror startup ring_stage ring schmitt_buffer
+CELLS    := gidl_unit gidl_source clamp_ota mirror startup ring_stage ring schmitt_buffer reference
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
