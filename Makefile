@@ -74,12 +74,14 @@ CROSSING_JOBS ?= 4  # benches side by side, one ngspice thread each
 CROSSING_CORNERS := ss_cold ff_hot_low sf fs ff_cap_high ss_cap_low
 CROSSING_BENCHES := osc edges loop startup leak step powerup
 CROSSING_CORE    := mirror_ratio array_current
+CROSSING_REF     := reference reference_temp reference_settle
 
 crossings: netlists
 	@mkdir -p build/crossings
 	@{ for corner in $(CROSSING_CORNERS); do \
 	     for bench in $(CROSSING_BENCHES); do echo "benches/crossings.toml $$bench $$corner"; done; \
 	     for bench in $(CROSSING_CORE); do echo "benches/crossings_core.toml $$bench $$corner"; done; \
+	     for bench in $(CROSSING_REF); do echo "benches/crossings_ref.toml $$bench $$corner"; done; \
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
 

@@ -182,3 +182,70 @@ and the pass stack is close to the edge of saturation there. Before the pb
 cascode the copy stack's drain sat at ``nb`` and the error was 1.003%; it now
 sits at the MNBC diode, 0.34 to 0.78 V, which brings it under the limit. The
 whole circuit holds every row at that crossing (10.25 Hz at code 32).
+
+Reference
+---------
+
+The reference's three benches ran at the same six crossings on 2026-12-25,
+each by the command that ``make crossings`` now gives them,
+``signoff sim benches/crossings_ref.toml BENCH --corner CORNER --samples 0
+-j 1`` (``benches/crossings_ref.toml`` includes ``signoff/badgiro_ref.toml``),
+three at a time, with logs in ``build/crossings_ref/``. The other blocks'
+crossings were not run again, because nothing they simulate has changed.
+They ran on the reference's schematic with the clamp OTA's input device on
+``vref``.
+The window and nominal rows hold at one process corner each, and the power
+row at tt only, so their misses at other corners are left out below.
+
+.. list-table:: Reference at the crossings
+   :header-rows: 1
+   :widths: 18 16 16 16 16 18
+
+   * - Corner
+     - vref
+     - 0 to 70 C
+     - 1.62 to 1.98 V
+     - Power
+     - Within 1 mV after a 1 ms ramp
+   * - ss_cold
+     - 1.4156 V
+     - 4.41 mV
+     - 1.19 mV
+     - 0.062 nW
+     - 10.25 ms
+   * - ff_hot_low
+     - 1.4770 V
+     - 4.34 mV
+     - 1.87 mV
+     - 6.96 nW
+     - 0.13 ms
+   * - sf
+     - 1.4948 V
+     - 4.64 mV
+     - 1.88 mV
+     - 2.31 nW
+     - 0.52 ms
+   * - fs
+     - 1.4121 V
+     - 8.38 mV, missed
+     - 1.20 mV
+     - 0.179 nW
+     - 3.53 ms
+   * - ff_cap_high
+     - 1.4788 V
+     - 4.49 mV
+     - 1.87 mV
+     - 8.56 nW
+     - 0.16 ms
+   * - ss_cap_low
+     - 1.4156 V
+     - 4.41 mV
+     - 1.19 mV
+     - 0.062 nW
+     - 10.25 ms
+
+Every run settled within 0.005 mV of its DC value from 50 ms after the ramp.
+At fs the reference falls by 8.2 mV from 27 to 70 C and rises by 7.8 mV from
+27 to 0 C, against the 5 mV of reference_temperature. It is listed in
+``signoff/pending`` as ``reference_temperature_fs`` (design notes,
+"Reference slope at fs").

@@ -454,6 +454,79 @@ window that is given to it. A third of the window leaves about 1 mV, which is
 noise adds about 2.9 us rms to the cycle-to-cycle jitter, so a reference
 with less than about 5 uV/sqrt(Hz) from 1 to 100 Hz adds under 5% to it.
 
+On-chip reference
+-----------------
+
+The leaf ``reference`` is the on-chip source for ``vref``. Four cells are
+stacked, each made of two native nfet_05v0_nvt (W=1 L=8) with their gates
+on their sources over diode-connected nfet_g5v0d10v5 (W=3.2 L=4.4). Every
+cell's natives are fed from vdd, so a cell's diodes carry the current of
+that cell and of every cell above it, and the diode copies (8, 6, 4 and 2
+from the bottom) keep one current density in all four. Each cell sits at
+about 0.36 V, where the fall of the diode's threshold with temperature
+cancels the rise of the natives' current. The upper three cells are in
+isolated p-wells on their own bottom nodes.
+
+These figures are from the reference's schematic alone, loaded with the
+clamp OTA's input device, in ``signoff run signoff/badgiro_ref.toml``
+(tt, ss_cold, ff_hot) and in ``make crossings`` (sf, fs), 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 14 12 14 14
+
+   * - Corner
+     - vref at the corner
+     - vref at 27 C, 1.8 V
+     - 0 to 70 C
+     - 1.62 to 1.98 V
+     - Power
+     - Within 1 mV after a 1 ms ramp
+   * - tt
+     - 1.4419 V
+     - 1.4419 V
+     - 1.14 mV
+     - 1.43 mV
+     - 0.663 nW
+     - 1.6 ms
+   * - ss_cold
+     - 1.4156 V
+     - 1.4126 V
+     - 4.41 mV
+     - 1.19 mV
+     - 0.062 nW
+     - 10.3 ms
+   * - ff_hot
+     - 1.4789 V
+     - 1.4768 V
+     - 4.49 mV
+     - 1.87 mV
+     - 8.56 nW
+     - 0.2 ms
+   * - sf (27 C, 1.8 V)
+     - 1.4948 V
+     - 1.4948 V
+     - 4.64 mV
+     - 1.88 mV
+     - 2.31 nW
+     - 0.5 ms
+   * - fs (27 C, 1.8 V)
+     - 1.4121 V
+     - 1.4121 V
+     - 8.38 mV
+     - 1.20 mV
+     - 0.179 nW
+     - 3.5 ms
+
+Over 30 mismatch samples at 27 C and 1.8 V, vref spans 1.4325 to 1.4516 V
+at tt, 1.4035 to 1.4218 V at ss and 1.4671 to 1.4868 V at ff, inside the
+trim window of each corner. The reference moves with process in the
+direction that offsets the ring (lower at ss, where the ring is fast, and
+higher at ff), so no coarse trim is needed. At fs the temperature slope is
+negative, about -0.23 mV/K, which cuts the ring's own rise with
+temperature, but its 8.4 mV span is outside the 5 mV budget (design notes,
+"Reference slope at fs").
+
 Power-up
 --------
 

@@ -790,3 +790,53 @@ and the other ring runs went through. The same run went through with a
 bench now takes the oscillator bench's ``chgtol=1e-15``, and the model bench
 then ran at tt, ss_cold and ff_hot with model_agreement at 0.52, 0.69 and
 0.63% (``signoff sim signoff/badgiro.toml model``).
+
+Native at W=1 L=25
+------------------
+
+The plan's weakest native, nfet_05v0_nvt W=1 L=25, stopped ngspice at tt
+with "pdits = -2.4e-10 is negative" in its bin (nhvnative_model.11). The
+bin's pdits falls with length and crosses zero at an effective length of
+24.9 um, just under 25 um less twice lint. A length of 24.8 um runs and
+gives 160 pA at Vgs = 0, Vds = 0.5 V and 27 C, but it is not a size that the
+kit lists for the native. The reference uses W=1 L=8, the next listed size
+(541 pA alone at Vgs = 0, and about 45 pA inside a cell, where its body sits
+a cell below its source).
+
+Well diode of the reference
+---------------------------
+
+With the kit's p-well to deep n-well diode (``diode_pw2dn``) on each upper
+cell's bottom node, ``.op`` of the reference settled at tt with the cells
+below that node reversed: vref at 0.36 V and 16 nA from the supply, or with
+every cell voltage wrong, with and without ``.nodeset``. One such diode on
+any one of the three nodes was enough. Alone, the diode gives the expected
+5 fA at 1 V of reverse bias, and a transient power-up with the three diodes
+had not reached 60 ms after several minutes. The sheet carries the wells'
+capacitance in their place, as CW2 to CW4 (140, 165 and 190 fF, from the
+kit's junction constants at each well's reverse bias and estimated well
+areas of 400, 520 and 640 um2). Their leakage is not simulated until the cell is
+drawn and extracted. The diode alone, at the largest well's 640 um2 and
+1.44 V, gives 8 fA at 27 C and 1.9 pA at 70 C (tt and ff alike), against
+about 90 pA a cell at tt and 27 C and several hundred picoamperes at 70 C.
+Fed into a cell node, 1.9 pA moves vref by a fraction of a millivolt.
+
+Reference slope at fs
+---------------------
+
+Sized for the three CI corners, the reference holds 0 to 70 C within 4.5 mV
+at tt, ss and ff but moves by 8.4 mV at fs (+7.8 mV at 0 C and -8.2 mV at
+70 C; ``signoff sim benches/crossings_ref.toml reference_temp --corner fs``).
+The thick-oxide diode and the native shift differently between the ff and
+fs corners, so the width that flattens one tilts the other. Three sizings
+were tried in plain DC decks of the same stack, outside the project's
+benches:
+
+- W=3.2 L=4.4 diodes, natives W=1 L=8 (the sheet): ff 4.5 mV, fs 8.4 mV.
+- W=3.0 L=4.2: ff 6.2 mV, fs 6.4 mV, so ff_hot fails.
+- natives W=1 L=4 with W=5 L=6 diodes: ff 8.8 mV, fs 8.3 mV.
+
+The fs slope is negative, about -0.23 mV/K, so it lowers the frequency at
+70 C by roughly 8% against the ring's own rise of 11 to 15% there, and
+raises it at 0 C where the ring is slow. The case is listed in
+``signoff/pending`` with its figure.

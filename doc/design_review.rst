@@ -348,3 +348,92 @@ the benches that they concern serve both top levels.
      - step bench, supply_step row at every corner
      - met, 6.4 ms worst (ff_hot); each step's ``vg`` settled within 0.5 mV
        of 1.45 V
+
+The on-chip reference
+---------------------
+
+The third and fourth rounds of the review read the plan for the on-chip
+reference, and a probe of the planned stack ran outside the project. The
+cases below that concern the reference leaf are closed by the leaf and its
+own configuration, ``signoff/badgiro_ref.toml``, whose last ``signoff run``
+is cited in the README. DR-20, DR-22, DR-23, DR-27 and DR-28 concern the
+top level on the reference and the drawn ring, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 14 12
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result now
+   * - DR-19
+     - Neither native device is a picoampere source with its gate on its
+       source, and three separate cells of the weakest native were
+       estimated at 1.5 nW.
+     - medium
+     - nfet_03v3_nvt is not used. The cell current was measured before
+       sizing (``make reference-char``), and the reference is budgeted at
+       1 nW at tt.
+     - reference bench at every corner, reference_power row at tt;
+       characterisation at five corners and 70 C
+     - @DR19@
+   * - DR-21
+     - The reference's settling budget (1 mV, 50 ms after the ramp) was
+       judged nowhere.
+     - medium
+     - A reference row holds vref within 1 mV of its DC value from 50 to
+       150 ms after a 1 ms ramp, with the clamp OTA's input on vref.
+     - reference_settle bench, reference_settling and reference_startup
+       rows at every corner
+     - met, 0.005 mV worst; within 1 mV 10.25 ms after the ramp at
+       ss_cold, 1.6 ms at tt
+   * - DR-24
+     - Sized for voltage, the probe's stack rose 57 to 86 mV from 0 to
+       70 C.
+     - high
+     - Each cell was sized for its slope first: the diode width (W=3.2)
+       sets the slope near zero at about 0.36 V a cell, four cells make
+       the voltage, and the diode length (4.4 um) trims it to 1.44 V.
+     - reference_temp bench, reference_temperature row at every corner
+     - met, 4.49 mV worst (ff_hot); 8.38 mV at the fs crossing, listed in
+       ``signoff/pending``
+   * - DR-25
+     - The probe's stack had a sigma of 22 to 25 mV over 30 samples.
+     - high
+     - Two natives a cell and diode copies that follow the cell's current,
+       so every device of the stack draws its own mismatch.
+     - reference_window rows, every one of 30 samples at each corner;
+       sigma from ``make reference-char``
+     - @DR25@
+   * - DR-26
+     - The native's current is highest at sf, which CI does not run, and no
+       kit rule covers a native device in deep n-well.
+     - medium
+     - The characterisation reports sf and fs beside CI's corners, and the
+       crossings run the reference's rows there. The kit's rules were read
+       for the native in an isolated p-well (design notes, "Reference
+       topology").
+     - ``make reference-char``; reference benches at the crossings
+     - @DR26@
+   * - DR-29
+     - A coarse trim puts an off switch on a cell node or in series with a
+       cell device.
+     - high
+     - Every mismatch sample of every corner lies inside its window, so the
+       reference has no coarse trim and no switch.
+     - reference_window rows
+     - no switch to check
+   * - DR-30
+     - With a few picoamperes a native and about 350 fF a node, the
+       reference would take about 120 ms to come within 1 mV after a 1 ms
+       ramp.
+     - high
+     - Two natives a cell carry about 45 pA each at tt and 27 C, and the
+       slowest case, ss at 0 C and 1.62 V with the OTA's input on vref,
+       comes within 1 mV 10.25 ms after the ramp.
+     - reference_settle bench at every corner; characterisation ramp at ss
+       and 0 C for each candidate
+     - met, 10.25 ms against 50 ms

@@ -35,12 +35,36 @@ units into the array to bring each part to 10 Hz.
 | --- | --- | --- |
 | vdd | supply | 1.62 to 1.98 V |
 | vss | supply | ground |
-| vref | input | clamp reference, 1.45 V from a bench source (an on-chip reference is later work) |
+| vref | input | clamp reference, 1.45 V from a bench source |
 | trim0..trim5 | input | static trim code, trim5 the most significant bit; high (at least 0.9 V) switches a group of units in, low must be at most 0.1 V |
 | out | output | wake tick, full rail, for one sky130_fd_sc_hd input |
 
 There is one mode. The timer starts by itself from the supply ramp and runs
 for as long as the supply is up.
+
+## On-chip reference
+
+Frequency moves about 1% per mV of `vref`, so a bench reference must hold
+1.45 V within a millivolt or two. The leaf `reference` (`xschem/reference.sch`)
+is the on-chip replacement. It is a stack of four two-transistor cells after
+Seok et al., "A Portable 2-Transistor Picowatt Temperature-Compensated Voltage
+Reference Operating at 0.5 V" (IEEE JSSC, 2012). In each cell two native
+nfet_05v0_nvt devices with their gates on their sources feed a
+diode-connected nfet_g5v0d10v5 from vdd, and the cell settles where the
+diode carries the natives' zero-bias current, about 0.36 V. The threshold of
+the diode falls with temperature while the natives' current rises, and the
+diode's width sets the balance between the two, so each cell is sized for its
+slope first and the diode's length then sets the voltage. The cells' bodies
+sit on their own bottom nodes in isolated p-wells, so every native sees the
+same body bias.
+
+The stack gives 1.442 V at tt, 27 C and 1.8 V for 0.66 nW, and it has no
+state in which it stays at zero because the natives conduct at zero bias.
+It holds every sample of 30 inside the window from which the trim reaches
+10 Hz at each corner, so it has no coarse trim and no pin other than vdd,
+vss and vref. It is signed off alone by `signoff/badgiro_ref.toml`. The top
+level that puts it on the clamp's input, `badgiro_ref`, is not built yet,
+and its rows stand in `signoff/pending`.
 
 `model/badgiro.va` is a behavioural model of the timer with the same pins,
 for system simulation in ngspice. Its frequency is the array current over a
@@ -94,6 +118,25 @@ layout; the source column says which drawn cells a figure includes.
 | edge_budget (own row), edge that spends 5% of the IP's charge in the hd input | at least 0.18 us | 0.191 us | ff_hot | hd inverter of the kit |
 | array_current (own row, core), current per unit at codes 0, 32 and 63 against the schematic's | at most 2% | 1.84% | ff_hot | extracted array |
 | mirror_ratio (own row, core), both copies against the array current | at most 1% | 0.64% | ss_cold | extracted mirror |
+
+The reference's own rows come from `signoff run signoff/badgiro_ref.toml`
+in the same run, on the reference's schematic alone with the clamp OTA's
+input device on `vref`. The window and nominal rows are taken at 27 C and
+1.8 V with each corner's process, the others at the corner itself.
+
+| row | limit | worst | corner | source |
+| --- | --- | --- | --- | --- |
+| reference_window_tt, 30 samples | 1.402 to 1.505 V | 1.4325 to 1.4516 V | tt | reference schematic |
+| reference_window_ss, 30 samples | 1.370 to 1.474 V | 1.4035 to 1.4218 V | ss_cold (ss) | reference schematic |
+| reference_window_ff, 30 samples | 1.436 to 1.539 V | 1.4671 to 1.4868 V | ff_hot (ff) | reference schematic |
+| reference_nominal_tt | 1.422 to 1.453 V | 1.4419 V | tt | reference schematic |
+| reference_nominal_ss | at most 1.452 V | 1.4126 V | ss_cold (ss) | reference schematic |
+| reference_nominal_ff | at least 1.436 V | 1.4768 V | ff_hot (ff) | reference schematic |
+| reference_line, 1.62 to 1.98 V | at most 3 mV | 1.87 mV | ff_hot | reference schematic |
+| reference_temperature, 0 to 70 C | at most 5 mV | 4.49 mV | ff_hot | reference schematic |
+| reference_power | at most 1 nW | 0.663 nW | tt | reference schematic |
+| reference_startup, after a 1 ms ramp | at most 50 ms | 10.25 ms | ss_cold | reference schematic |
+| reference_settling, 50 to 150 ms after the ramp | at most 1 mV | 0.005 mV | ss_cold | reference schematic |
 
 DRC and LVS of the drawn array and mirror are clean, and all five planted
 faults were caught: the trim5 group on the trim4 pin, once against
