@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc crossings sweeps datasheet-runs test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings reference-char sweeps datasheet-runs test tcltest signoff clean
 
 all: netlists
 
@@ -83,6 +83,21 @@ crossings: netlists
 	   done; } | xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/crossings/$$1-$$2 > build/crossings/$$1-$$2.log 2>&1; echo "$$1 $$2: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log
 
+# REFERENCE CHARACTERISATION
+# The reference leaf against its two rival stacks at five corners, and vref
+# over 30 mismatch samples at tt. Run by hand, not in CI. The samples run
+# first because it takes longest.
+REFERENCE_JOBS ?= 3  # benches side by side, one ngspice thread each
+REFERENCE_CORNERS := tt ss_cold ff_hot sf fs
+REFERENCE_CHAR := build/reference_char
+
+reference-char: build/xschem/reference.spice
+	@mkdir -p $(REFERENCE_CHAR)
+	@{ echo "tt tt_samples 30"; for corner in $(REFERENCE_CORNERS); do echo "$$corner $$corner 0"; done; } \
+	 | xargs -P $(REFERENCE_JOBS) -L 1 sh -c 'signoff sim benches/reference_char.toml reference_char --corner $$0 --samples $$2 -j 1 \
+	     --out $(REFERENCE_CHAR)/$$1 > $(REFERENCE_CHAR)/$$1.log 2>&1; status=$$?; echo "$$1: exit $$status"; exit $$status'
+	tclsh scripts/reference_char.tcl $(REFERENCE_CHAR) doc/reference_char.csv $(REFERENCE_CORNERS)
+
 # SWEEPS
 # The model bench fits the model at each corner, and the fitted model then
 # runs over every code, 0 to 70 C and 1.62 to 1.98 V. Run by hand, not in CI.
@@ -133,6 +148,7 @@ tcltest: netlists
 	tclsh tests/fit.tcl
 	tclsh tests/datasheet.tcl
 	tclsh tests/runner.tcl
+	tclsh tests/reference.tcl
 
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
