@@ -791,6 +791,89 @@ bench now takes the oscillator bench's ``chgtol=1e-15``, and the model bench
 then ran at tt, ss_cold and ff_hot with model_agreement at 0.52, 0.69 and
 0.63% (``signoff sim signoff/badgiro.toml model``).
 
+Reference topology
+------------------
+
+The plan's stack of three native-over-diode cells, sized for voltage at
+about 0.48 V a cell, rose with temperature, and a probe outside the project
+had found it 57 to 86 mV high at 70 C. In single-cell DC decks outside the
+project, one cell's slope fell as its diode widened and crossed zero near
+0.36 V for an L=4 diode under a W=1 L=8 native (0.40 V at L=8, 0.43 V at
+L=20), so the cell voltage at zero slope rises with the diode's length. Because every cell has the same zero-slope
+point, the sum of the slopes is zero only when the stack sits at that
+point times the number of cells, so we chose four cells at 0.36 V rather
+than three cells at 0.48 V. Each cell's natives are fed from vdd, so the
+cell below carries the current of every cell above it, and the diode copies
+(8, 6, 4 and 2) keep the current density of the four cells equal.
+
+``make reference-char`` compared the leaf with the plan's three-cell stack
+(``reference_three``: one native a cell over W=1 L=20 diodes) and with the
+leaf's topology at one native a cell (``reference_single``), at five
+process corners, 0 to 70 C and 1.62 to 1.98 V, and over 30 mismatch
+samples at tt, with the clamp OTA's input device on vref
+(``doc/reference_char.csv``, schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Stack
+     - vref at tt
+     - 0 to 70 C, worst of tt, ss, ff
+     - Sigma at tt
+     - Current at tt, 27 C
+     - Current at sf, 70 C
+     - Within 1 mV after the ramp at ss, 0 C
+   * - three cells
+     - 1.4357 V
+     - 48.5 mV
+     - 4.68 mV
+     - 63 pA
+     - 1.30 nA
+     - 79.7 ms
+   * - four, one native a cell
+     - 1.4419 V
+     - 4.44 mV
+     - 5.52 mV
+     - 184 pA
+     - 3.49 nA
+     - 36.5 ms
+   * - four, two natives a cell (leaf)
+     - 1.4419 V
+     - 4.44 mV
+     - 4.92 mV
+     - 368 pA
+     - 7.07 nA
+     - 10.3 ms
+
+The three-cell stack misses the temperature budget by ten times and its
+settling budget of 50 ms. The two four-cell stacks hold the same voltages,
+slopes and line (within 2.1 mV) at every corner. The second native a cell
+doubles the power, to 0.66 nW at tt and 27 C and 12.7 nW at sf and 70 C,
+and in return settles in 10 ms where one native takes 37 ms against the
+50 ms budget, with the clamp OTA's input on vref. Their sigmas differ by
+less than 30 samples can resolve, and both lie under the 6 mV budget. We
+took two natives a cell for the settling margin at ss and 0 C. The rival
+stacks carry no well capacitance, so their settling times are, if
+anything, short.
+
+Every sample of every corner lies inside its trim window (reference_window
+rows), so the leaf has no coarse trim and no switch. The reference moves
+with process against the ring: it is lowest at ss (1.413 V), where the ring
+is fastest, and highest at ff (1.477 V).
+
+Whether the kit allows each device in its well was read from the kit's
+decks, not from the foundry's rule manual. The nfet_g5v0d10v5 diodes of
+cells 2 to 4 sit in isolated p-wells over deep n-well, as the kit's
+isolated devices do. For the natives of those cells, Magic's sky130A tech
+file extracts the body of nfet_05v0_nvt from the p-well it sits in, and
+neither it nor KLayout's sky130A_mr.drc has a rule that names a native
+device inside deep n-well; KLayout's LVS deck ties the native's body to
+the substrate. The drawn reference must therefore be checked with Magic
+and netgen, as the array is, and the placement of a native in an isolated
+p-well stays an open question for the drawing. The natives of cell 1 sit in
+the substrate, which every deck allows.
+
 Native at W=1 L=25
 ------------------
 
@@ -840,3 +923,15 @@ The fs slope is negative, about -0.23 mV/K, so it lowers the frequency at
 70 C by roughly 8% against the ring's own rise of 11 to 15% there, and
 raises it at 0 C where the ring is slow. The case is listed in
 ``signoff/pending`` with its figure.
+
+Error lines in the command benches
+----------------------------------
+
+The command benches (trim, supply, model, dip) fail a run whose log holds an
+ngspice error line, but the pattern in ``scripts/oscrun.tcl`` ended in
+``\b``, which in a Tcl regular expression is a backspace, not a word
+boundary. The check therefore never fired, and only a missing figure could
+fail a run. The pattern now ends in ``\M``, and ``tests/runner.tcl`` feeds
+the reader a log with an error line, a clean log and a log without its
+figure. With the fix, the model, trim, supply and dip benches ran at tt with
+no error line (``signoff sim signoff/badgiro.toml BENCH --corner tt``).

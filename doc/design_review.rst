@@ -379,7 +379,9 @@ top level on the reference and the drawn ring, which are not built yet.
        1 nW at tt.
      - reference bench at every corner, reference_power row at tt;
        characterisation at five corners and 70 C
-     - @DR19@
+     - met, 0.663 nW at tt; about 46 pA a native at tt and 27 C;
+       at 70 C 2.52 nA at tt, 4.31 nA at ff and 7.07 nA at sf, the
+       highest (1.8 V, characterisation)
    * - DR-21
      - The reference's settling budget (1 mV, 50 ms after the ramp) was
        judged nowhere.
@@ -407,7 +409,8 @@ top level on the reference and the drawn ring, which are not built yet.
        so every device of the stack draws its own mismatch.
      - reference_window rows, every one of 30 samples at each corner;
        sigma from ``make reference-char``
-     - @DR25@
+     - met, every sample inside its window at each corner;
+       sigma 4.92 mV at tt (4.68 and 5.52 mV for the two rival stacks)
    * - DR-26
      - The native's current is highest at sf, which CI does not run, and no
        kit rule covers a native device in deep n-well.
@@ -417,7 +420,9 @@ top level on the reference and the drawn ring, which are not built yet.
        for the native in an isolated p-well (design notes, "Reference
        topology").
      - ``make reference-char``; reference benches at the crossings
-     - @DR26@
+     - sf 1.4948 V and 12.7 nW at 70 C; fs 1.4121 V and
+       8.38 mV over temperature (listed); no rule of Magic's or KLayout's
+       decks names a native in deep n-well
    * - DR-29
      - A coarse trim puts an off switch on a cell node or in series with a
        cell device.

@@ -56,7 +56,7 @@ proc oscrun::run {name overrides} {
 # Fails on any ngspice error or on a run that lacks one of its figures.
 proc oscrun::figures {needs folder} {
     set log [slurp [file join $folder run.log]]
-    if {[regexp -line {^\s*(Error|ERROR)\b.*$} $log line]} {
+    if {[regexp -line {^\s*(Error|ERROR)\M.*$} $log line]} {
         error "ngspice error in $folder: $line"
     }
     set figures {}

@@ -94,5 +94,21 @@ expect "no runs, no results" {
     runner::run_all 2 {}
 } {}
 
+# FIGURES OF A RUN
+# oscrun::figures reads a run's log as the command benches do.
+source [file join $here .. scripts oscrun.tcl]
+
+expect "figures of a clean log" {
+    runner::run_all 1 [runs clean {"say freq_hz = 10.5\nsay Errors below: none"} {oscrun::figures freq_hz}]
+} {{freq_hz 10.5}}
+
+expect_error "an ngspice error line fails the run" {
+    runner::run_all 1 [runs error {"say freq_hz = 10.5\nsay Error: no such vector" } {oscrun::figures freq_hz}]
+} "ngspice error in */error/run0: Error: no such vector"
+
+expect_error "a missing figure fails the run" {
+    runner::run_all 1 [runs missing {"say duty_pct = 50"} {oscrun::figures freq_hz}]
+} "no freq_hz from */missing/run0"
+
 puts "job runner: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

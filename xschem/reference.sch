@@ -12,14 +12,15 @@ every cell runs at the same current density, about 0.36 V a cell.} 60 -760 0 0 0
 T {MN: nfet_05v0_nvt W=1 L=8, a size the kit lists for the native.
 W=1 L=25 stops ngspice at tt (pdits below zero in its bin).
 With Vgs=0 and its body a cell below its source, one carries about
-45 pA at tt, 27 C, so the stack takes 0.37 nA (0.67 nW).
-Two a cell halve the natives' part of the spread (6 mV/sqrt(WL)),
-and keep vref within 1 mV 20 ms after a 1 ms ramp at ss, 0 C.} 1420 -600 0 0 0.25 0.25 {}
+46 pA at tt, 27 C, so the stack takes 0.37 nA (0.66 nW).
+Two a cell bring vref within 1 mV 10 ms after a 1 ms ramp
+at ss, 0 C, with the OTA input on vref (37 ms with one).} 1420 -600 0 0 0.25 0.25 {}
 T {MD: nfet_g5v0d10v5 W=3.2 L=4.4, diode-connected.
 The width sets the cell's slope: narrower cells rise with
 temperature, wider ones fall. W=3.2 holds vref within 4.5 mV
 over 0 to 70 C at tt, ss and ff. The length then sets the
-cell voltage (about 20 mV a cell for 0.2 um), for 1.44 V at tt.} 1420 -480 0 0 0.25 0.25 {}
+cell voltage (about 11 mV a cell for each um), for 1.44 V at tt.
+Sigma of vref over 30 samples: 4.9 mV at tt.} 1420 -480 0 0 0.25 0.25 {}
 T {Cells 2 to 4 sit in isolated p-wells on their own bottom node,
 over deep n-well on vdd, so no native sees more than one cell
 of body bias. Cell 1 sits in the substrate.

@@ -190,8 +190,8 @@ The trim bench prints each code's frequency as its run ends.
 
 `make test` is the test command. It runs the Tcl tests (trim search, array
 junctions, edge count, power-up edge count, hd input measures, model, model
-fit, the datasheet scripts and the job runner) before
-`signoff run`. Four more targets run outside CI:
+fit, the datasheet scripts, the job runner and the reference measures) before
+`signoff run`. Five more targets run outside CI:
 
 | target | what it runs |
 | --- | --- |
@@ -199,6 +199,7 @@ fit, the datasheet scripts and the job runner) before
 | `make crossings` | the shortest bench of each block at the corners beyond CI's three (`doc/crossings.rst`), four at a time (`CROSSING_JOBS=N`) |
 | `make sweeps` | the model bench at each corner, then the fitted model over every code, 0 to 70 C and 1.62 to 1.98 V, into `doc/sweeps/` and the plots of the datasheet |
 | `make datasheet-runs` | frequency against vref, the starve current noise and the jitter estimate, at `DATASHEET_CORNER` (tt by default) |
+| `make reference-char` | the reference leaf against its two rival stacks at five corners, 0 to 70 C, 1.62 to 1.98 V and 30 mismatch samples at tt, into `doc/reference_char.csv` |
 
 ## Layout of the repository
 
@@ -210,6 +211,6 @@ fit, the datasheet scripts and the job runner) before
 | model/ | Verilog-A model, compiled by OpenVAF into `build/model/` |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
 | scripts/ | trim search, job runner, bench and model decks, model fit, sweeps, jitter estimate, the generators of the schematics |
-| signoff/ | configuration, the locked limits, the pending list |
+| signoff/ | configurations (`badgiro`, `badgiro_core`, `badgiro_ref`), the locked limits, the pending list |
 | tests/ | Tcl tests, their cases, planted faults |
 | doc/ | datasheet, unit characterisation, crossings, design review, design notes, model sweeps, plots and layout pictures |
