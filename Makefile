@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout unit osc crossings reference-char sweeps datasheet-runs test tcltest signoff clean
+.PHONY: all netlists layout unit osc crossings reference-char sweeps datasheet-runs datasheet-ref-runs test tcltest signoff clean
 
 all: netlists
 
@@ -138,6 +138,24 @@ datasheet-runs: netlists
 	@grep -E '^[a-z_0-9]+ = ' $(DATASHEET)/noise-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER)/run.log
 	@echo "jitter at $(DATASHEET_CORNER):"
 	@cat $(DATASHEET)/jitter-$(DATASHEET_CORNER).log
+
+# The same estimate for badgiro_ref, with the reference's own noise, and the
+# frequency from its oscillator bench, which signoff sim may judge against a
+# row of another corner, so its exit status is not used.
+datasheet-ref-runs: netlists
+	@mkdir -p $(DATASHEET)
+	signoff sim benches/datasheet_ref.toml noise --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/noise_ref-$(DATASHEET_CORNER) > $(DATASHEET)/noise_ref-$(DATASHEET_CORNER).log 2>&1 \
+	  || { cat $(DATASHEET)/noise_ref-$(DATASHEET_CORNER).log; exit 1; }
+	-signoff sim signoff/badgiro_ref.toml osc --corner $(DATASHEET_CORNER) --samples 0 -j 1 \
+	  --out $(DATASHEET)/osc_ref-$(DATASHEET_CORNER) > $(DATASHEET)/osc_ref-$(DATASHEET_CORNER).log 2>&1
+	tclsh scripts/jitter.tcl $(DATASHEET)/noise_ref-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER) \
+	  $(DATASHEET)/osc_ref-$(DATASHEET_CORNER)/spec/osc/$(DATASHEET_CORNER)/run.log \
+	  > $(DATASHEET)/jitter_ref-$(DATASHEET_CORNER).log
+	@echo "noise on the reference at $(DATASHEET_CORNER):"
+	@grep -E '^[a-z_0-9]+ = ' $(DATASHEET)/noise_ref-$(DATASHEET_CORNER)/spec/noise/$(DATASHEET_CORNER)/run.log
+	@echo "jitter on the reference at $(DATASHEET_CORNER):"
+	@cat $(DATASHEET)/jitter_ref-$(DATASHEET_CORNER).log
 
 # The junction tests read the extracted array and the model tests the
 # compiled model, so the netlists come first.

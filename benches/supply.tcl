@@ -4,10 +4,14 @@ source [file join [pwd] scripts oscrun.tcl]
 
 set supplies {1.62 1.8 1.98}
 
+# MODE
+# With the argument on_chip the runs place badgiro_ref in place of badgiro.
+set deck [oscrun::mode_deck $argv]
+
 if {[catch {
     set runs {}
     foreach supply $supplies {
-        lappend runs "vdd$supply" [list vsupply $supply]
+        lappend runs "vdd$supply" [list deck $deck vsupply $supply]
     }
     set freq {}
     foreach supply $supplies figures [oscrun::run_all $runs] {

@@ -11,22 +11,38 @@ set trim_temp $env(SIGNOFF_TEMP)
 set trim_vdd $env(SIGNOFF_VDD)
 set osdi [file join $root build model badgiro.osdi]
 
+# MODE
+# With the argument on_chip the runs place badgiro_ref in place of badgiro.
+set deck [oscrun::mode_deck $argv]
+set on_chip [expr {$argv eq "on_chip"}]
+
 # Each frequency is printed as it arrives, so a run cut short still shows its search.
 proc frequency {code} {
-    set freq [dict get [oscrun::run "code$code" [list code $code]] freq_hz]
+    set freq [dict get [oscrun::run "code$code" [list deck $::deck code $code]] freq_hz]
     puts "transistors at code $code: $freq Hz"
     flush stdout
     return $freq
 }
 
 if {[catch {
+    # REFERENCE
+    # The block runs of the fit build their own vref. On the on-chip
+    # reference they hold it at the reference's output at this corner, so that
+    # the model's code is the one the transistors need.
+    set held {}
+    if {$on_chip} {
+        set vref [dict get [oscrun::run reference {deck benches/reference.sp needs vref_v}] vref_v]
+        puts "reference: $vref V"
+        set held [list vref $vref]
+    }
+
     # MODEL AT THE TRIM CONDITION
     # Array current at codes 0, 32 and 63, and the ring at the currents of
     # codes 0 and 63, both at the trim temperature and supply.
-    set table [dict create $trim_temp [fit::array_currents [oscrun::run array [fit::array_run {}]]]]
+    set table [dict create $trim_temp [fit::array_currents [oscrun::run array [fit::array_run $held]]]]
     set runs {}
     foreach code {0 63} {
-        lappend runs "ring_code$code" [fit::ring_run [dict get $table $trim_temp $code] {}]
+        lappend runs "ring_code$code" [fit::ring_run [dict get $table $trim_temp $code] $held]
     }
     set ring {}
     foreach figures [oscrun::run_all $runs] {
@@ -56,7 +72,7 @@ if {[catch {
     set runs {}
     foreach temperature $temperatures {
         if {$temperature != $trim_temp} {
-            lappend runs "code${code}_${temperature}C" [list temp $temperature code $code]
+            lappend runs "code${code}_${temperature}C" [list deck $deck temp $temperature code $code]
         }
     }
     set drift 0.0

@@ -34,6 +34,17 @@ proc oscrun::deck {root overrides} {
     return "* Badgiro run of $file\n$header\n.include $env(SIGNOFF_NETLIST)\n$bench"
 }
 
+# MODE
+# The oscillator deck of the command benches: benches/osc.sp for badgiro, and
+# with the single argument on_chip benches/osc_ref.sp for badgiro_ref.
+proc oscrun::mode_deck {arguments} {
+    switch -exact -- $arguments {
+        {} { return benches/osc.sp }
+        on_chip { return benches/osc_ref.sp }
+        default { error "unknown mode '$arguments', expected none or on_chip" }
+    }
+}
+
 # RUN
 # Returns the figures of each run in order, each a dict of figure to value.
 proc oscrun::run_all {runs} {
