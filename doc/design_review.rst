@@ -9,8 +9,8 @@ revised plan, the schematics, the benches and the tool sources, and cases
 DR-12, DR-17 and DR-18 come from logs and runs. Each case below names the
 test or run that covers it and its result in the last ``signoff run`` of
 each configuration (extracted array and mirror, the other blocks from their
-schematics), as ``.ci/run`` ran them on a clean clone on 2026-12-25: both
-ended SIGNOFF PASS. The cases that a reading of the built IP found, and two
+schematics), as ``.ci/run`` ran them on a clean clone on 2026-12-25: all
+three ended SIGNOFF PASS. The cases that a reading of the built IP found, and two
 cases of the review of the internal reference that concern the benches,
 follow in their own table.
 

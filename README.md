@@ -75,10 +75,11 @@ model's use.
 
 ## Results
 
-The figures below come from `signoff run signoff/badgiro.toml` and
-`signoff run signoff/badgiro_core.toml` as `bash .ci/run` ran them in a fresh
+The figures below come from `signoff run signoff/badgiro.toml`,
+`signoff run signoff/badgiro_core.toml` and
+`signoff run signoff/badgiro_ref.toml` as `bash .ci/run` ran them in a fresh
 clone of main with an empty HOME and the locked limits beside it on
-2026-12-25, on one 8-core machine. Both ended SIGNOFF PASS, and the lock
+2026-12-25, on one 8-core machine. All three ended SIGNOFF PASS, and the lock
 comparison passed. "Worst" is the worst corner of tt (27 C, 1.8 V),
 ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The datasheet,
 `doc/datasheet.rst`, gives the minimum, typical and maximum of each figure.
@@ -138,24 +139,24 @@ input device on `vref`. The window and nominal rows are taken at 27 C and
 | reference_startup, after a 1 ms ramp | at most 50 ms | 10.25 ms | ss_cold | reference schematic |
 | reference_settling, 50 to 150 ms after the ramp | at most 1 mV | 0.005 mV | ss_cold | reference schematic |
 
-DRC and LVS of the drawn array and mirror are clean, and all five planted
+DRC and LVS of the drawn array and mirror are clean, and all six planted
 faults were caught: the trim5 group on the trim4 pin, once against
 function_typical (5.25 Hz at tt) and once against model_agreement (the
 model's code-32 figure fell from 10.73 to 8.89 Hz at tt), a PMOS starve
 gate on vdd (startup, 349 ms), the buffer's start-up hold stuck off
-(powerup_edges, one early edge at ff_hot) and one fixed unit strapped to
-the trim0 line (lvs). The osc bench at tt printed 10.69 Hz, 50.4% duty,
+(powerup_edges, one early edge at ff_hot), one fixed unit strapped to
+the trim0 line (lvs) and a native of the reference with its gate on vdd
+(reference_nominal_tt, 1.7998 V at tt). The osc bench at tt printed 10.69 Hz, 50.4% duty,
 1.098 nW and an edge of 0.015 us (10 to 90% at the hd input, the slower of
 rise and fall), with 1.0 pA of average current in the hd load.
 
 The trim search sweeps the fitted model over all 64 codes, and the
 transistors then step from the model's code. The model picked codes 28, 12
 and 51, and the transistors kept them (tt, ss, ff), each in two
-whole-circuit runs. `.ci/run` took 1144 s (19.1 minutes) of wall time and
-111.6 core-minutes of CPU (6,609 s user and 85 s system, from
-`/usr/bin/time -v`), from the package install to the printed pending list;
-an earlier run of the same benches beside other work took 22.3 minutes and
-133.7 core-minutes, with the same figures.
+whole-circuit runs. `.ci/run` took 992 s (16.5 minutes) of wall time and
+94.8 core-minutes of CPU (5,609 s user and 80 s system, from
+`/usr/bin/time -v`), from the package install to the printed pending list.
+The reference's configuration takes under a minute of that.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
