@@ -45,7 +45,8 @@ Pins
      - ground
    * - vref
      - analog input
-     - clamp reference, 1.45 V, a gate input with no DC current
+     - clamp reference, 1.45 V, a gate input with no DC current (``badgiro``
+       only; ``badgiro_ref`` has the on-chip reference on this node and no pin)
    * - trim0..trim5
      - digital input
      - static trim code, trim5 the most significant bit, high switches a group
@@ -527,6 +528,68 @@ negative, about -0.23 mV/K, which cuts the ring's own rise with
 temperature, but its 8.4 mV span is outside the 5 mV budget (design notes,
 "Reference slope at fs").
 
+On the on-chip reference
+------------------------
+
+``badgiro_ref`` is ``badgiro`` with the reference leaf on the clamp's input.
+These figures are its whole circuit at code 32 and the trim bench's chosen
+codes, from ``signoff run signoff/badgiro_ref.toml`` (extracted array and
+mirror, the other blocks and the reference from their schematics,
+2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 16 30
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Note
+   * - f at code 32
+     - 9.87 Hz
+     - 12.37 Hz
+     - 9.78 Hz
+     - 10.69, 17.63 and 7.67 Hz on a 1.45 V bench reference
+   * - Trim code, error at 27 C and 1.8 V
+     - 33, 0.33%
+     - 32, 0.65%
+     - 33, 0.69%
+     - two transistor runs each
+   * - Drift of the trimmed code, 0 to 70 C
+     - 10.2%
+     - 6.3%
+     - 12.2%
+     - 14.5% worst on the bench reference
+   * - f(VDD)/f(1.8 V), 1.62 to 1.98 V
+     - 0.878 to 1.166
+     - 0.874 to 1.171
+     - 0.881 to 1.169
+     - the reference moves by at most 1.9 mV over the range
+   * - Power with the hd load
+     - 1.679 nW
+     -
+     -
+     - the reference takes 0.663 nW of it
+   * - Start-up after a 1 ms ramp
+     - 111.3 ms
+     - 17.3 ms
+     - 107.2 ms
+     - codes 0 and 63, the worse
+   * - vg back within 3 mV after a supply step
+     - 2.8 ms
+     - 16.1 ms
+     - 5.1 ms
+     - 6.4 ms worst on the bench reference
+
+The reference falls at ss, where the ring is fast, and rises at ff, so the
+spread of f at code 32 over the three corners shrinks from 7.67 to 17.63 Hz
+to 9.78 to 12.37 Hz, and every corner trims within one code of mid-scale.
+Over 30 mismatch samples at tt the frequency at code 32 has a sigma of 5.7%
+of its mean, against 3.6% on the bench reference. The difference, 4.4% in
+quadrature, is close to what the reference's own sigma of 4.9 mV gives at
+about 1% per mV.
+
 Power-up
 --------
 
@@ -598,6 +661,42 @@ the mirror and the starve device itself give most of the n current's noise.
 Left out are the GIDL's own flicker or telegraph noise, the noise of vref,
 of the supply and of the Schmitt buffer (1 mV of trip-point noise is about
 5.5 us at the ring tap's slew), and mismatch.
+
+On ``badgiro_ref`` the same estimate takes in the reference's own noise
+(``make datasheet-ref-runs``, ``benches/noise_ref.sp``, with the period from
+the oscillator bench on the reference, 2026-12-25). At 1 Hz the reference gives
+26% of the noise power of the n starve current and 21% of the p at tt (23
+and 19% at ss_cold, 21 and 16% at ff_hot), most of it from the natives of
+the top cell, and under 0.5% at 1 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 18 18 16 16
+
+   * - Corner
+     - Period
+     - Own devices
+     - Shared bias noise
+     - Cycle to cycle, rms
+     - Of the period
+   * - tt
+     - 101.3 ms
+     - 22.4 us
+     - 52.5 us
+     - 57.2 us
+     - 564 ppm
+   * - ss_cold
+     - 80.84 ms
+     - 19.2 us
+     - 44.4 us
+     - 48.4 us
+     - 599 ppm
+   * - ff_hot
+     - 102.2 ms
+     - 21.4 us
+     - 45.7 us
+     - 50.6 us
+     - 495 ppm
 
 Behavioural model
 -----------------

@@ -354,10 +354,10 @@ The on-chip reference
 
 The third and fourth rounds of the review read the plan for the on-chip
 reference, and a probe of the planned stack ran outside the project. The
-cases below that concern the reference leaf are closed by the leaf and its
-own configuration, ``signoff/badgiro_ref.toml``, whose last ``signoff run``
-is cited in the README. DR-20, DR-22, DR-23, DR-27 and DR-28 concern the
-top level on the reference and the drawn ring, which are not built yet.
+cases below are closed by the reference leaf and by the second top level,
+``badgiro_ref``, in their configuration ``signoff/badgiro_ref.toml``, whose
+last ``signoff run`` is cited in the README. DR-22 and DR-23 guide the
+drawing of the ring, and no drawn ring exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +442,63 @@ top level on the reference and the drawn ring, which are not built yet.
      - reference_settle bench at every corner; characterisation ramp at ss
        and 0 C for each candidate
      - met, 10.25 ms against 50 ms
+   * - DR-20
+     - Three decks build their own vref, so on the reference the model would
+       be fitted at 1.45 V while the transistors run at the reference, and
+       the transistor step would walk through many serial runs;
+       ref_supply_step would run with no reference at all.
+     - high
+     - On ``badgiro_ref`` the trim bench first runs ``benches/reference.sp``
+       at its corner and holds its fit decks' ``vg`` at that output; the
+       oscillator, start-up and step decks place the top level's own
+       reference (``benches/fixture_ref.sp``, ``benches/step_ref.sp``).
+     - trim bench (``tclsh benches/trim.tcl on_chip``) at every corner;
+       ref_supply_step row
+     - met, two transistor runs at each corner (codes 33, 32 and 33 for
+       tt, ss and ff, 0.69% worst); ref_supply_step 16.1 ms worst
+       (ss_cold)
+   * - DR-22
+     - Once the ring is drawn and listed as one leaf, the leak bench's four
+       ring_stage instances have no subcircuit.
+     - high
+     - ring_stage stays the listed leaf that the drawing must follow; the
+       ring stays a level of nine stages included by the decks.
+     - leak bench, leakage_ratio row (``signoff/badgiro.toml``)
+     - no drawn ring exists yet; leakage_ratio met, 46.3 worst (ff_hot)
+       on the stage's schematic
+   * - DR-23
+     - A slip planted only in ``xschem/ring.sch`` would not reach a drawn
+       and listed ring.
+     - high
+     - A slip inside a drawn leaf is made in its layout script as well,
+       and a slip between blocks stays in the level that wires them.
+     - every ``[[fault]]`` once the blocks are drawn
+     - no drawn ring exists yet; starve_gate_vdd caught on the schematic
+       (startup)
+   * - DR-27
+     - function_corners binds the reference harder than the trim window:
+       code 32 at ss_cold reaches 20 Hz at 1.460 V.
+     - high
+     - The nominal is held at most 1.452 V at ss and at least 1.436 V at
+       ff (reference_nominal rows); the reference comes out lower at ss
+       and higher at ff than at tt, so no deck has to pick a tap.
+     - reference_nominal rows; ref_function_corners at every corner
+     - met, 1.4126 V at ss and 1.4768 V at ff; ref_function_corners 9.78
+       to 12.37 Hz
+   * - DR-28
+     - A coarse tap chosen for code 32 nearest 10 Hz can leave 10 Hz out of
+       the code's reach.
+     - high
+     - The reference has no coarse trim, so there is no tap to choose; the
+       trim search is the one of ``badgiro``.
+     - ref_trim_accuracy at every corner
+     - met, 0.69% worst (ff_hot)
+   * - DR-31 (reference)
+     - On the reference, ``vg`` settles away from its value before a step
+       by the reference's line error, and the band must follow it.
+     - medium
+     - The step bench's band is centred on ``vg``'s settled value in each
+       window, as for ``badgiro``, with the reference on the stepped
+       supply.
+     - step bench on ``badgiro_ref``, ref_supply_step row at every corner
+     - met, 16.1 ms worst (ss_cold), against 6.4 ms on the bench reference

@@ -29,18 +29,30 @@ units into the array to bring each part to 10 Hz.
  startup: pulls gate down weakly, holds the ring in a fixed pattern and the buffer in the matching state until vg is up
 ```
 
-## Pins
+## Top levels and pins
 
-| pin | direction | function |
-| --- | --- | --- |
-| vdd | supply | 1.62 to 1.98 V |
-| vss | supply | ground |
-| vref | input | clamp reference, 1.45 V from a bench source |
-| trim0..trim5 | input | static trim code, trim5 the most significant bit; high (at least 0.9 V) switches a group of units in, low must be at most 0.1 V |
-| out | output | wake tick, full rail, for one sky130_fd_sc_hd input |
+Two hand-written top levels share every block. `badgiro`
+(`spice/badgiro.spice`) takes the clamp's reference on its `vref` pin.
+`badgiro_ref` (`spice/badgiro_ref.spice`) puts the on-chip reference leaf
+on the clamp's input instead, and has no `vref` pin, because a pin or probe
+on that node would leak picoamperes at 70 C.
 
-There is one mode. The timer starts by itself from the supply ramp and runs
-for as long as the supply is up.
+| pin | direction | badgiro | badgiro_ref | function |
+| --- | --- | --- | --- | --- |
+| vdd | supply | yes | yes | 1.62 to 1.98 V |
+| vss | supply | yes | yes | ground |
+| vref | input | yes | no | clamp reference, 1.45 V from a bench source |
+| trim0..trim5 | input | yes | yes | static trim code, trim5 the most significant bit; high (at least 0.9 V) switches a group of units in, low must be at most 0.1 V |
+| out | output | yes | yes | wake tick, full rail, for one sky130_fd_sc_hd input |
+
+Use `badgiro` where the chip already has an always-on reference that holds
+1.45 V within a millivolt or two with little noise, since each millivolt of
+`vref` is about 1% of frequency. Use `badgiro_ref` otherwise. It adds the
+reference's 0.66 nW at tt (1.68 nW in all), and the trim code is chosen with
+the reference in place, so its process offset is trimmed out with the rest.
+
+Each top level has one mode. The timer starts by itself from the supply ramp
+and runs for as long as the supply is up.
 
 ## On-chip reference
 
@@ -62,9 +74,8 @@ The stack gives 1.442 V at tt, 27 C and 1.8 V for 0.66 nW, and it has no
 state in which it stays at zero because the natives conduct at zero bias.
 It holds every sample of 30 inside the window from which the trim reaches
 10 Hz at each corner, so it has no coarse trim and no pin other than vdd,
-vss and vref. It is signed off alone by `signoff/badgiro_ref.toml`. The top
-level that puts it on the clamp's input, `badgiro_ref`, is not built yet,
-and its rows stand in `signoff/pending`.
+vss and vref. `signoff/badgiro_ref.toml` signs it off alone and as part of
+`badgiro_ref`.
 
 `model/badgiro.va` is a behavioural model of the timer with the same pins,
 for system simulation in ngspice. Its frequency is the array current over a
@@ -138,6 +149,29 @@ input device on `vref`. The window and nominal rows are taken at 27 C and
 | reference_power | at most 1 nW | 0.663 nW | tt | reference schematic |
 | reference_startup, after a 1 ms ramp | at most 50 ms | 10.25 ms | ss_cold | reference schematic |
 | reference_settling, 50 to 150 ms after the ramp | at most 1 mV | 0.005 mV | ss_cold | reference schematic |
+
+The same configuration signs off `badgiro_ref`, the whole circuit on the
+reference, against the specification's limits (the rows' names carry a
+`ref_` prefix). Its benches are those of `badgiro` with the `badgiro_ref`
+fixture. clamp_stability, leakage_ratio, model_agreement, the restart rows
+and the edge rows stay with `badgiro` only, and the configuration gives the
+reason for each.
+
+| row | limit | worst | corner | source |
+| --- | --- | --- | --- | --- |
+| ref_function_typical, f at code 32 | 8.5 to 11.5 Hz | 9.87 Hz | tt | extracted array and mirror, other blocks and the reference schematic |
+| ref_function_corners, f at code 32 | 6.7 to 20 Hz | 9.78 Hz (12.37 Hz at ss_cold) | ff_hot | as above |
+| ref_trim_accuracy, error at the chosen code | at most 3% | 0.69% (codes 33, 32, 33) | ff_hot | as above; the trim holds its fit decks at the reference's output |
+| ref_trim_tempco, drift over 0 to 70 C | at most 25% | 12.2% | ff_hot | as above |
+| ref_supply_low, lowest f(VDD)/f(1.8 V) | at least 0.5 | 0.874 | ss_cold | as above |
+| ref_supply_high, highest f(VDD)/f(1.8 V) | at most 2 | 1.171 | ss_cold | as above |
+| ref_supply_stretch (stretch) | at most 10% | 16.6%, missed | tt | as above |
+| ref_output_swing | at least 98% | 100.0% | ff_hot | as above |
+| ref_output_duty | 40 to 60% | 50.6% | ss_cold | as above |
+| ref_power, code 32 with the hd load, reference included | at most 20 nW | 1.679 nW | tt | as above |
+| ref_mismatch, sigma/mean of 30 samples | at most 0.10 | 0.057 | tt | as above, with the reference's mismatch |
+| ref_startup, codes 0 and 63 | at most 300 ms | 111.3 ms | tt | as above |
+| ref_supply_step, vg recovery with the reference on the stepped supply | at most 100 ms | 16.1 ms | ss_cold | as above |
 
 DRC and LVS of the drawn array and mirror are clean, and all six planted
 faults were caught: the trim5 group on the trim4 pin, once against
