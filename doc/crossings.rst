@@ -249,3 +249,64 @@ At fs the reference falls by 8.2 mV from 27 to 70 C and rises by 7.8 mV from
 27 to 0 C, against the 5 mV of reference_temperature. It is listed in
 ``signoff/pending`` as ``reference_temperature_fs`` (design notes,
 "Reference slope at fs").
+
+Whole circuit on the reference
+------------------------------
+
+The oscillator bench of ``badgiro_ref`` (``benches/osc_ref.sp``, code 32)
+ran at the same six crossings on 2026-12-25 with ``signoff sim
+benches/crossings_ref.toml osc --corner CORNER --samples 0 -j 1``, three at
+a time, logs in ``build/crossings_ref_osc-CORNER.log``. Its only misses are
+of ref_function_typical, a row of the typical corner alone.
+
+.. list-table:: badgiro_ref at the crossings, code 32
+   :header-rows: 1
+   :widths: 18 16 14 14 16 22
+
+   * - Corner
+     - f
+     - Duty
+     - Swing
+     - Power
+     - Verdict
+   * - ss_cold
+     - 12.37 Hz
+     - 50.6%
+     - 101.7%
+     - 0.978 nW
+     - met
+   * - ff_hot_low
+     - 12.99 Hz
+     - 50.4%
+     - 100.2%
+     - 8.07 nW
+     - met
+   * - sf
+     - 16.44 Hz
+     - 50.7%
+     - 100.7%
+     - 3.98 nW
+     - met
+   * - fs
+     - 7.32 Hz
+     - 50.0%
+     - 100.1%
+     - 0.939 nW
+     - met, nearest the 6.7 Hz of ref_function_corners
+   * - ff_cap_high
+     - 9.78 Hz
+     - 50.2%
+     - 100.0%
+     - 9.97 nW
+     - met
+   * - ss_cap_low
+     - 12.37 Hz
+     - 50.6%
+     - 101.7%
+     - 0.978 nW
+     - met
+
+At sf and fs the reference does not track the ring as it does at ss and ff:
+it is highest at sf (1.495 V), where the ring is already at 10.65 Hz on
+1.45 V, and lowest at fs (1.412 V). Codes 0 to 63 still span 10 Hz at both,
+since f(0) and f(63) lie near 0.5 and 1.5 times f(32).

@@ -935,3 +935,20 @@ fail a run. The pattern now ends in ``\M``, and ``tests/runner.tcl`` feeds
 the reader a log with an error line, a clean log and a log without its
 figure. With the fix, the model, trim, supply and dip benches ran at tt with
 no error line (``signoff sim signoff/badgiro.toml BENCH --corner tt``).
+
+Choosing the top level in a bench
+---------------------------------
+
+The first way tried to let one oscillator deck serve both top levels was a
+``.if`` on a parameter that each configuration's included mode file set,
+around the two device lines of the fixture. ngspice then reported 45
+undefined parameters of the kit's models (``rrdl``, ``cp1f`` and others)
+and stopped, with the same deck running cleanly once the ``.if`` lines were
+taken out. It also expands every subcircuit of both branches before it
+drops one, so the bench configuration would have needed the reference's
+netlist too. The decks were instead split: the oscillator, start-up, step
+and noise decks keep their parameters and the device they place, and
+include a shared run file (``benches/osc_run.sp`` and the others), and the
+badgiro_ref decks place the reference through ``benches/fixture_ref.sp``.
+The command benches take the argument ``on_chip`` to run the badgiro_ref
+oscillator deck.

@@ -91,5 +91,11 @@ expect "vref with temp and code" {header_lines {vref 1.5 temp 70 code 5}} \
 oscrun::spit $env(SIGNOFF_HEADER) ".temp 27\n.param vdd=1.8\n"
 expect_error "header without vref" {oscrun::deck $root {vref 1.40}} "no .param vref line in *"
 
+# MODE OF THE COMMAND BENCHES
+expect "no argument, badgiro" {oscrun::mode_deck {}} benches/osc.sp
+expect "on_chip, badgiro_ref" {oscrun::mode_deck on_chip} benches/osc_ref.sp
+expect_error "unknown mode" {oscrun::mode_deck bench} "unknown mode 'bench', *"
+expect_error "two arguments" {oscrun::mode_deck {on_chip on_chip}} "unknown mode 'on_chip on_chip', *"
+
 puts "datasheet scripts: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

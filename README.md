@@ -226,7 +226,7 @@ The trim bench prints each code's frequency as its run ends.
 `make test` is the test command. It runs the Tcl tests (trim search, array
 junctions, edge count, power-up edge count, hd input measures, model, model
 fit, the datasheet scripts, the job runner and the reference measures) before
-`signoff run`. Five more targets run outside CI:
+`signoff run`. Six more targets run outside CI:
 
 | target | what it runs |
 | --- | --- |
@@ -234,6 +234,7 @@ fit, the datasheet scripts, the job runner and the reference measures) before
 | `make crossings` | the shortest bench of each block at the corners beyond CI's three (`doc/crossings.rst`), four at a time (`CROSSING_JOBS=N`) |
 | `make sweeps` | the model bench at each corner, then the fitted model over every code, 0 to 70 C and 1.62 to 1.98 V, into `doc/sweeps/` and the plots of the datasheet |
 | `make datasheet-runs` | frequency against vref, the starve current noise and the jitter estimate, at `DATASHEET_CORNER` (tt by default) |
+| `make datasheet-ref-runs` | the same starve current noise and jitter estimate for `badgiro_ref`, with the reference's own noise, at `DATASHEET_CORNER` |
 | `make reference-char` | the reference leaf against its two rival stacks at five corners, 0 to 70 C, 1.62 to 1.98 V and 30 mismatch samples at tt, into `doc/reference_char.csv` |
 
 ## Layout of the repository
@@ -242,7 +243,7 @@ fit, the datasheet scripts, the job runner and the reference measures) before
 | --- | --- |
 | xschem/ | leaf schematics and symbols, drawn and edited as sheets; the regular `gidl_source` and `ring` sheets are typed out by `scripts/gidl_source.tcl` and `scripts/ring.tcl`, with the helpers of `scripts/sheet.tcl` |
 | layout/ | Magic Tcl scripts that draw the cells from the kit's devices (`make layout`) |
-| spice/ | hand-written top level |
+| spice/ | hand-written top levels, `badgiro` and `badgiro_ref` |
 | model/ | Verilog-A model, compiled by OpenVAF into `build/model/` |
 | benches/ | ngspice testbenches and the Tcl command benches (trim, supply, dip) |
 | scripts/ | trim search, job runner, bench and model decks, model fit, sweeps, jitter estimate, the generators of the schematics |
