@@ -308,5 +308,7 @@ of ref_function_typical, a row of the typical corner alone.
 
 At sf and fs the reference does not track the ring as it does at ss and ff:
 it is highest at sf (1.495 V), where the ring is already at 10.65 Hz on
-1.45 V, and lowest at fs (1.412 V). Codes 0 to 63 still span 10 Hz at both,
-since f(0) and f(63) lie near 0.5 and 1.5 times f(32).
+1.45 V, and lowest at fs (1.412 V). By the array's unit count (32 to 95
+units against 64 at code 32), codes 0 and 63 give about 0.5 and 1.5 times
+f(32), so 10 Hz stays within reach at both; the trim bench was not run
+there.
