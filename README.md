@@ -187,10 +187,12 @@ rise and fall), with 1.0 pA of average current in the hd load.
 The trim search sweeps the fitted model over all 64 codes, and the
 transistors then step from the model's code. The model picked codes 28, 12
 and 51, and the transistors kept them (tt, ss, ff), each in two
-whole-circuit runs. `.ci/run` took 992 s (16.5 minutes) of wall time and
-94.8 core-minutes of CPU (5,609 s user and 80 s system, from
+whole-circuit runs. `.ci/run` took 1319 s (22.0 minutes) of wall time and
+133.5 core-minutes of CPU (7,902 s user and 110 s system, from
 `/usr/bin/time -v`), from the package install to the printed pending list.
-The reference's configuration takes under a minute of that.
+Run alone, `signoff run signoff/badgiro_ref.toml` took 4.8 minutes and 34.9
+core-minutes of that kind, most of it the 30 mismatch samples of
+ref_mismatch.
 
 The drawn cells and their pictures: `doc/gidl_source_layout.png`,
 `doc/mirror_layout.png`. The crossings of the specification's ranges beyond
