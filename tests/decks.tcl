@@ -4,7 +4,8 @@ source [file join [file dirname [file normalize [info script]]] .. scripts files
 
 namespace eval decks {
     namespace import ::files::*
-    variable build [file join [file dirname [file dirname [file normalize [info script]]]] build tests]
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build tests]
 }
 
 # Time and level pairs of a wave that starts at 0 V and toggles between 0 and
@@ -29,4 +30,14 @@ proc decks::run {name deck} {
     spit [file join $folder run.sp] $deck
     catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"}
     return [slurp [file join $folder run.log]]
+}
+
+# The first group of pattern in a bench file, named by its path from the
+# project root; what names the block in the error when the pattern misses.
+proc decks::block {bench pattern what} {
+    variable root
+    if {![regexp $pattern [slurp [file join $root $bench]] -> lines]} {
+        error "$bench: no $what"
+    }
+    return $lines
 }

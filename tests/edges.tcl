@@ -1,19 +1,13 @@
 # Tests of the edge count in benches/edges.sp, on made-up ring and output waves.
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
 
 source [file join $here expect.tcl]
 source [file join $here decks.tcl]
-namespace import ::files::*
 
 # The bench's own lines, from its window to its last echo.
 proc count_lines {} {
-    set text [slurp [file join $::root benches edges.sp]]
-    if {![regexp {\n(\* WINDOW\n.*echo "false_edges = \$&false_edges"\n)} $text -> lines]} {
-        error "benches/edges.sp: no counting block"
-    }
-    return $lines
+    return [decks::block benches/edges.sp {\n(\* WINDOW\n.*echo "false_edges = \$&false_edges"\n)} "counting block"]
 }
 
 # PWL text of a wave that starts low and toggles at the given times, 10 ns edges.

@@ -1,20 +1,14 @@
 # Tests of the early edge count in benches/powerup.sp, on made-up supply, tap and output waves.
 
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
 
 source [file join $here expect.tcl]
 source [file join $here decks.tcl]
-namespace import ::files::*
 
 # The bench's own lines for one ramp, from the start of the count to the
 # count of that ramp.
 proc count_lines {} {
-    set text [slurp [file join $::root benches powerup.sp]]
-    if {![regexp {\n(  \* START OF THE COUNT\n.*?\n  end\n)(  echo "ramp )} $text -> lines]} {
-        error "benches/powerup.sp: no counting block"
-    }
-    return $lines
+    return [decks::block benches/powerup.sp {\n(  \* START OF THE COUNT\n.*?\n  end\n)(  echo "ramp )} "counting block"]
 }
 
 # PWL text of a wave through the given time and level pairs.
