@@ -647,6 +647,13 @@ this remainder in the array as well. It is a quarter of the 3% trim row and
 half a trim step, and the trim search steps on the transistors at each
 corner.
 
+The oscillator deck of ``badgiro_ref`` (``benches/osc_ref.sp``), rerun from
+the CI run's own decks with a 5 us maximum step, reads 9.830 against
+9.873 Hz at tt (0.44%), 12.399 against 12.370 Hz at ss_cold (0.23%) and
+9.756 against 9.783 Hz at ff_hot (0.27%), inside the same band. Its output
+edges read 0.016, 0.011 and 0.022 us at 5 us, against 0.015, 0.010 and
+0.020 us in CI, so they are resolved and not a multiple of the step.
+
 Two more simulator errors at ``vg`` stay and do not move with the step. The
 current that the array takes from ``vg`` is 0.6 to 0.8% above what it
 returns through ``vss`` and its well at ff_hot, also without the dummies, and
