@@ -131,9 +131,12 @@ judges it at every corner it is given, so its misses at ss and at ff with
    * - powerup
      - whole circuit, code 32, 10 us, 1 ms and 100 ms ramps
      - each of the six
-     - no early output edge at each; the tap's first edge after the 100 ms
+     - no output edge before the ring's first tap edge, with vref ramping
+       with the supply, at each; the tap's first edge after the 100 ms
        ramp ends at 110.4 / 97.2 / 149.1 / 142.4 / 100.5 / 112.9 ms
-       (ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low)
+       (ss_cold / ff_hot_low / sf / fs / ff_cap_high / ss_cap_low); edges
+       after it while vdd is below 1.62 V are not counted (datasheet,
+       Power-up)
      - powerup_edges met at each
    * - loop
      - clamp with the extracted array and mirror
@@ -203,7 +206,7 @@ row at tt only, so their misses at other corners are left out below.
 
    * - Corner
      - vref
-     - 0 to 70 C
+     - Largest change from 27 C over 0 to 70 C
      - 1.62 to 1.98 V
      - Power
      - Within 1 mV after a 1 ms ramp

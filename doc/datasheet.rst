@@ -46,7 +46,8 @@ Pins
    * - vref
      - analog input
      - clamp reference, 1.45 V, a gate input with no DC current (``badgiro``
-       only; ``badgiro_ref`` has the on-chip reference on this node and no pin)
+       only; ``badgiro_ref`` has the on-chip reference on this node and no pin).
+       It must be at 1.45 V by the end of the supply ramp (Power-up).
    * - trim0..trim5
      - digital input
      - static trim code, trim5 the most significant bit, high switches a group
@@ -197,7 +198,8 @@ corner on 2026-12-25.
      - nW
      - extracted core, CI
    * - Start-up time
-     - after a 1 ms supply ramp, codes 0 and 63, to the first full-rail edge
+     - after a 1 ms supply ramp with vref ramping with the supply, codes 0
+       and 63, to the first full-rail edge
      - 16.4 (ss_cold)
      - 103.2
      - 135.3 (ff_hot)
@@ -479,7 +481,7 @@ clamp OTA's input device, in ``signoff run signoff/badgiro_ref.toml``
    * - Corner
      - vref at the corner
      - vref at 27 C, 1.8 V
-     - 0 to 70 C
+     - Largest change from 27 C over 0 to 70 C
      - 1.62 to 1.98 V
      - Power
      - Within 1 mV after a 1 ms ramp
@@ -525,8 +527,8 @@ trim window of each corner. The reference moves with process in the
 direction that offsets the ring (lower at ss, where the ring is fast, and
 higher at ff), so no coarse trim is needed. At fs the temperature slope is
 negative, about -0.23 mV/K, which cuts the ring's own rise with
-temperature, but its 8.4 mV span is outside the 5 mV budget (design notes,
-"Reference slope at fs").
+temperature, but its 8.4 mV change from 27 C is outside the 5 mV budget
+(design notes, "Reference slope at fs").
 
 On the on-chip reference
 ------------------------
@@ -597,13 +599,32 @@ The timer starts by itself from the supply ramp. While ``vg`` is low the
 startup block pulls the pass gate down through a weak device, holds the ring
 nodes in one alternating pattern with the tap low, and holds the buffer in
 the matching state, so ``out`` stays low. Once ``vg`` reaches its band the
-hold is released and the ring starts. ``out`` gives no edge before the tap
-leaves its rail, for supply ramps of 10 us, 1 ms and 100 ms at every corner
-(powerup_edges, extracted core, CI), and the first full-rail edge comes
-16.4 ms (ss_cold) to 135.3 ms (ff_hot) after the end of a 1 ms ramp
-(extracted core, CI). After a 5 ms dip of the supply to 0.5 V the timer
-restarts at its frequency within 0.03%, and after a 10 us supply step across
-the range ``vg`` returns within 3 mV in 6.4 ms or less.
+hold is released and the ring starts. With ``vref`` ramping with the
+supply, ``out`` gives no edge before the ring's first tap edge, for supply
+ramps of 10 us, 1 ms and 100 ms at every corner (powerup_edges, extracted
+core, CI), and the first full-rail edge comes 16.4 ms (ss_cold) to 135.3 ms
+(ff_hot) after the end of a 1 ms ramp (extracted core, CI). After a 5 ms dip
+of the supply to 0.5 V the timer restarts at its frequency within 0.03%, and
+after a 10 us supply step across the range ``vg`` returns within 3 mV in
+6.4 ms or less.
+
+The powerup_edges count stops at the tap's first edge. With a slow ramp the
+hold can let go while ``vdd`` is still below 1.62 V, where the clamp cannot
+yet hold ``vg`` and the copy stack does not yet carry the array current. The
+ring then starts and runs fast, as the transistors do below the range in the
+table under Behavioural model, and ``out`` toggles until ``vdd`` is in
+range. Simulations of both top levels, ``badgiro`` and ``badgiro_ref``, show
+this with a 100 ms ramp at ff and 70 C, outside the project's benches. The
+logic driven by ``out`` must be held in reset until ``vdd`` is within 1.62
+to 1.98 V.
+
+``vref`` must be at 1.45 V by the end of the supply ramp, and every bench of
+the project ramps it with the supply. A reference that settles later delays
+the first tick, and ``out`` can toggle fast while ``vref`` is absent or
+rising, with ``vdd`` already in range. Simulations of ``badgiro`` outside
+the project's benches show both with ``vref`` arriving 50 ms after a 1 ms
+ramp, at tt and at ff, 70 C. ``badgiro_ref`` feeds its reference from
+``vdd``, and its start-up is part of the ref_startup row.
 
 The model holds ``out`` low while the supply is below about 0.9 V and gives
 its first rising edge about a quarter period after the supply passes it, so

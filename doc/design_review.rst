@@ -230,7 +230,7 @@ Third reading: the built IP
 ---------------------------
 
 Runs outside the project and a reading of the built IP found the cases
-B-1 to B-8. DR-21 and DR-31 come from the third and fourth rounds of the
+B-1 to B-9. DR-21 and DR-31 come from the third and fourth rounds of the
 review of the plan for the internal reference, and are closed here because
 the benches that they concern serve both top levels.
 
@@ -264,8 +264,18 @@ the benches that they concern serve both top levels.
        ``kick_b`` is low, the state that matches the held tap.
      - powerup bench, powerup_edges row at every corner for 10 us, 1 ms
        and 100 ms ramps
-     - met, no early edge at any corner or crossing; the planted fault
-       ``start_hold_off`` caught (one early edge at ff_hot)
+     - met, no output edge before the ring's first tap edge, with vref
+       ramping with the supply, at any corner or crossing; the planted fault
+       ``start_hold_off`` caught (one early edge at ff_hot); edges below
+       1.62 V are B-9
+   * - B-9
+     - A 100 ms ramp at ff, 70 C starts the ring below 1.62 V and ``out``
+       toggles. ``vref`` 50 ms after a 1 ms ramp delays the first tick and
+       toggles ``out``.
+     - medium
+     - Datasheet, Power-up
+     - none in CI
+     - stated
    * - B-3
      - Over mismatch the output edge at the hd input reached 1.66 us at
        ss_cold and 0.70 us at ff_hot, against 0.06 us typical.
@@ -400,8 +410,8 @@ drawing of the ring, and no drawn ring exists yet.
        sets the slope near zero at about 0.36 V a cell, four cells make
        the voltage, and the diode length (4.4 um) trims it to 1.44 V.
      - reference_temp bench, reference_temperature row at every corner
-     - met, 4.49 mV worst (ff_hot); 8.38 mV at the fs crossing, listed in
-       ``signoff/pending``
+     - met, largest change from 27 C 4.49 mV worst (ff_hot); 8.38 mV at
+       the fs crossing, listed in ``signoff/pending``
    * - DR-25
      - The probe's stack had a sigma of 22 to 25 mV over 30 samples.
      - high
@@ -421,7 +431,7 @@ drawing of the ring, and no drawn ring exists yet.
        topology").
      - ``make reference-char``; reference benches at the crossings
      - sf 1.4948 V and 12.7 nW at 70 C; fs 1.4121 V and
-       8.38 mV over temperature (listed); no rule of Magic's or KLayout's
+       8.38 mV largest change from 27 C (listed); no rule of Magic's or KLayout's
        decks names a native in deep n-well
    * - DR-29
      - A coarse trim puts an off switch on a cell node or in series with a

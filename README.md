@@ -123,7 +123,7 @@ layout; the source column says which drawn cells a figure includes.
 | restart_low and restart_high (own rows), f after a supply dip | 0.8 to 1.25 | 0.9997 and 1.0002 | ss_cold, tt | extracted array and mirror, other blocks schematic |
 | supply_step (own row), vg recovery | at most 100 ms | 6.41 ms | ff_hot | extracted array and mirror, other blocks schematic |
 | output_edges (own row), false output edges over eight periods | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
-| powerup_edges (own row), early output edges for 10 us, 1 ms and 100 ms ramps | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
+| powerup_edges (own row), output edges before the ring's first tap edge, with vref ramping with the supply, for 10 us, 1 ms and 100 ms ramps (a slow ramp can still toggle out below 1.62 V, see the datasheet's Power-up section) | at most 0 | 0 | every corner | extracted array and mirror, other blocks schematic |
 | powerup_level (own row), lowest supply at which the hd input has a gain of one | at least 0.05 V | 0.06 V | ff_hot | hd inverter of the kit |
 | output_edge (own row), 10 to 90% at the hd input | at most 0.18 us | 0.031 us | ss_cold | extracted array and mirror, other blocks schematic |
 | output_edge_mismatch (own row), 30 samples | at most 0.18 us | 0.134 us (sample 2; the others 0.013 to 0.016 us) | tt | extracted array and mirror, other blocks schematic |
@@ -145,7 +145,7 @@ input device on `vref`. The window and nominal rows are taken at 27 C and
 | reference_nominal_ss | at most 1.452 V | 1.4126 V | ss_cold (ss) | reference schematic |
 | reference_nominal_ff | at least 1.436 V | 1.4768 V | ff_hot (ff) | reference schematic |
 | reference_line, 1.62 to 1.98 V | at most 3 mV | 1.87 mV | ff_hot | reference schematic |
-| reference_temperature, 0 to 70 C | at most 5 mV | 4.49 mV | ff_hot | reference schematic |
+| reference_temperature, largest change from 27 C over 0 to 70 C | at most 5 mV | 4.49 mV | ff_hot | reference schematic |
 | reference_power | at most 1 nW | 0.663 nW | tt | reference schematic |
 | reference_startup, after a 1 ms ramp | at most 50 ms | 10.25 ms | ss_cold | reference schematic |
 | reference_settling, 50 to 150 ms after the ramp | at most 1 mV | 0.005 mV | ss_cold | reference schematic |
